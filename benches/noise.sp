@@ -1,0 +1,52 @@
+* follower output noise
+
+.include spice/follower_amp.spice
+.include spice/follower.spice
+
+* Use the sparse solver: KLU gives wrong .noise results.
+.options sparse
+
+* supply and bias reference
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+rref vdd ibias 10meg
+cref vdd ibias 0.5p
+
+* mid-rail input behind the source resistance
+* The source resistor is noiseless (noisy=0), so output_uv holds the
+* follower's own noise only.
+vsrc source 0 dc {vdd/2} ac 1
+rsrc source in 10k noisy=0
+
+xdut in out ibias vdd 0 follower
+cload out 0 2p
+
+.control
+set num_threads=1
+
+* Leave out a save list: with one, .noise keeps no data and aborts.
+
+* follower alone
+noise v(out) vsrc dec 20 1k 10meg
+set own_plot = $curplot
+
+* follower with a noisy source resistor
+alter rsrc noisy=1
+noise v(out) vsrc dec 20 1k 10meg
+set total_plot = $curplot
+
+* integrated noise in uV rms
+setplot const
+let own = {$own_plot}.onoise_total
+let total = {$total_plot}.onoise_total
+if own > 0
+  let output_uv = own*1e6
+  print output_uv
+end
+if total > own
+  let source_uv = sqrt(total^2 - own^2)*1e6
+  print source_uv
+end
+.endc
+
+.end

@@ -1,0 +1,448 @@
+"""Loop-gain figure tests"""
+
+import itertools
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.loop import (
+    GridFigures,
+    LoopError,
+    LoopFigures,
+    check_grid,
+    grid_figures,
+    loop_figures,
+    measure_folder,
+    supply_from_environment,
+)
+from measure.waveform import read_loop_gain
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TWO_PI = 2 * math.pi
+FIGURE_NAMES = ["gbw_min_mhz", "gbw_spread", "pm_min_deg", "gain_margin_db", "gbw_max_at_mv", "gbw_min_at_mv"]
+
+
+# Analytic loop gains
+
+def sweep(start=1.0, stop=1e9, per_decade=20):
+    decades = math.log10(stop / start)
+    return start * 10 ** (np.arange(round(decades * per_decade) + 1) / per_decade)
+
+
+def poles_gain(frequency, a0, poles):
+    s = 1j * TWO_PI * np.asarray(frequency)
+    gain = np.full(s.shape, a0, dtype=complex)
+    for pole in poles:
+        gain /= 1 + s / pole
+    return gain
+
+
+def two_pole_ugf_pm(a0, p1, p2):
+    """Solve A0^2 = (1 + w^2/p1^2)(1 + w^2/p2^2) as a quadratic in w^2."""
+    a = 1 / (p1 * p2) ** 2
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    c = 1 - a0 ** 2
+    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return w / TWO_PI, 180 - math.degrees(math.atan(w / p1) + math.atan(w / p2))
+
+
+def three_pole_gain_margin(a0, p1, p2, p3):
+    """The phase is -180 deg where w^2 = p1 p2 + p2 p3 + p3 p1."""
+    w = math.sqrt(p1 * p2 + p2 * p3 + p3 * p1)
+    magnitude = a0 / math.prod(math.sqrt(1 + (w / p) ** 2) for p in (p1, p2, p3))
+    return -20 * math.log10(magnitude)
+
+
+def pole_for_ugf(ugf, a0, p2):
+    """First pole that puts the unity-gain frequency of A0/((1+s/p1)(1+s/p2)) at ugf."""
+    w = TWO_PI * ugf
+    return w / math.sqrt(a0 ** 2 / (1 + (w / p2) ** 2) - 1)
+
+
+def family_gain(frequency, ugf, a0=1e4, p2=TWO_PI * 60e6):
+    p1 = pole_for_ugf(ugf, a0, p2)
+    return poles_gain(frequency, a0, [p1, p2])
+
+
+def write_loop(path, frequency, gain):
+    lines = [" frequency       loopgain        loopgain       "]
+    lines += [f" {f:.8e} {g.real: .8e} {g.imag: .8e} " for f, g in zip(frequency, gain)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# One curve
+
+@pytest.mark.parametrize("a0, f1, f2", [
+    (1e4, 1e3, 15e6),
+    (3e3, 4e3, 8e6),
+    (1e5, 50.0, 40e6),
+])
+def test_two_pole_ugf_and_phase_margin(a0, f1, f2):
+    frequency = sweep()
+    p1, p2 = TWO_PI * f1, TWO_PI * f2
+    figures = loop_figures(frequency, poles_gain(frequency, a0, [p1, p2]))
+    ugf, phase_margin = two_pole_ugf_pm(a0, p1, p2)
+    assert figures.ugf_hz == pytest.approx(ugf, rel=0.01)
+    assert figures.phase_margin_deg == pytest.approx(phase_margin, abs=0.5)
+
+
+def test_two_pole_gain_margin_is_lower_bound():
+    frequency = sweep()
+    gain = poles_gain(frequency, 1e4, [TWO_PI * 1e3, TWO_PI * 15e6])
+    figures = loop_figures(frequency, gain)
+    assert figures.gain_margin_bound
+    assert figures.gain_margin_db == pytest.approx(-20 * math.log10(abs(gain[-1])))
+
+
+@pytest.mark.parametrize("a0, f1, f2, f3", [
+    (1e3, 1e4, 30e6, 200e6),
+    (1e4, 1e3, 20e6, 60e6),
+    (30.0, 1e5, 5e6, 50e6),
+])
+def test_three_pole_gain_margin(a0, f1, f2, f3):
+    frequency = sweep()
+    poles = [TWO_PI * f for f in (f1, f2, f3)]
+    figures = loop_figures(frequency, poles_gain(frequency, a0, poles))
+    assert not figures.gain_margin_bound
+    assert figures.gain_margin_db == pytest.approx(three_pole_gain_margin(a0, *poles), abs=0.1)
+
+
+def test_equal_three_poles_give_known_margin():
+    # Three equal poles reach -180 deg at sqrt(3) p, where |T| = A0 / 8
+    frequency = sweep()
+    figures = loop_figures(frequency, poles_gain(frequency, 4.0, [TWO_PI * 1e6] * 3))
+    assert figures.gain_margin_db == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_unstable_loop_gives_negative_margins():
+    frequency = sweep()
+    figures = loop_figures(frequency, poles_gain(frequency, 20.0, [TWO_PI * 1e6] * 3))
+    assert figures.phase_margin_deg < 0
+    assert figures.gain_margin_db == pytest.approx(20 * math.log10(8 / 20), abs=0.1)
+
+
+def test_ngspice_three_pole_curve():
+    frequency, gain = read_loop_gain(CASES / "loop_ngspice_three_pole.data")
+    figures = loop_figures(frequency, gain)
+
+    # Compare with the element values of the deck
+    a0 = 1000.0
+    poles = [1 / (1e6 * 16e-12), 1 / (1e3 * 5e-12), 1 / (1e3 * 1e-12)]
+    dense = sweep(1e6, 1e8, 20000)
+    magnitude = np.abs(poles_gain(dense, a0, poles))
+    w = TWO_PI * dense[np.argmin(np.abs(magnitude - 1))]
+    phase_margin = 180 - math.degrees(sum(math.atan(w / p) for p in poles))
+    assert figures.ugf_hz == pytest.approx(w / TWO_PI, rel=0.01)
+    assert figures.phase_margin_deg == pytest.approx(phase_margin, abs=0.5)
+    assert figures.gain_margin_db == pytest.approx(three_pole_gain_margin(a0, *poles), abs=0.1)
+
+
+def test_phase_margin_takes_worst_crossing():
+    # A resonance at 50 MHz lifts |T| back above unity after the first crossing
+    frequency = sweep(per_decade=200)
+    w0 = TWO_PI * 50e6
+    s = 1j * TWO_PI * frequency
+    peak = (s ** 2 + s * w0 / 0.5 + w0 ** 2) / (s ** 2 + s * w0 / 40 + w0 ** 2)
+    base = poles_gain(frequency, 1e4, [TWO_PI * 1e3, TWO_PI * 100e6])
+    figures = loop_figures(frequency, base * peak)
+
+    magnitude = np.abs(base * peak)
+    assert np.count_nonzero(np.diff(np.sign(magnitude - 1))) == 3
+    first = loop_figures(frequency[frequency < 30e6], (base * peak)[frequency < 30e6])
+    assert figures.ugf_hz == pytest.approx(first.ugf_hz)
+    assert figures.phase_margin_deg < first.phase_margin_deg - 30
+
+
+def test_never_crossing_curve_raises():
+    frequency = sweep(stop=1e6)
+    with pytest.raises(LoopError, match="never crosses unity"):
+        loop_figures(frequency, poles_gain(frequency, 1e4, [TWO_PI * 1e3, TWO_PI * 15e6]))
+
+
+def test_curve_below_unity_raises():
+    frequency = sweep()
+    with pytest.raises(LoopError, match="starts below unity"):
+        loop_figures(frequency, poles_gain(frequency, 0.5, [TWO_PI * 1e3]))
+
+
+def test_inverted_loop_gain_raises():
+    frequency = sweep()
+    with pytest.raises(LoopError, match="phase starts at"):
+        loop_figures(frequency, -poles_gain(frequency, 1e4, [TWO_PI * 1e3, TWO_PI * 15e6]))
+
+
+# Worst over the grid
+
+def figure_rows():
+    """Three levels whose worst figures each fall on a different level."""
+    return [
+        (100, LoopFigures(ugf_hz=9e6, phase_margin_deg=70.0, gain_margin_db=12.0, gain_margin_bound=True)),
+        (120, LoopFigures(ugf_hz=12e6, phase_margin_deg=58.0, gain_margin_db=15.0)),
+        (140, LoopFigures(ugf_hz=10e6, phase_margin_deg=64.0, gain_margin_db=11.0)),
+    ]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_grid_worst_in_any_order(order):
+    rows = figure_rows()
+    figures = grid_figures([rows[i] for i in order])
+    assert figures == GridFigures(
+        gbw_min_mhz=pytest.approx(9.0),
+        gbw_spread=pytest.approx(12 / 9),
+        pm_min_deg=58.0,
+        gain_margin_db=11.0,
+        gbw_max_at_mv=120,
+        gbw_min_at_mv=100,
+        gain_margin_bound=False,
+    )
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_grid_keeps_lower_bound_flag_of_worst_gain_margin(worst_first):
+    rows = [
+        (100, LoopFigures(10e6, 60.0, 9.5, gain_margin_bound=True)),
+        (120, LoopFigures(10e6, 60.0, 14.0)),
+    ]
+    if not worst_first:
+        rows.reverse()
+    figures = grid_figures(rows)
+    assert figures.gain_margin_db == 9.5
+    assert figures.gain_margin_bound
+
+
+# Input grid
+
+def peak_ugf(level_mv):
+    """Unity-gain frequency with a narrow peak near 812 mV."""
+    return 10e6 * (1 + 0.5 * math.exp(-((level_mv - 812) / 15) ** 2))
+
+
+def grid(step_mv, top_mv=1700):
+    return list(range(100, top_mv + 1, step_mv))
+
+
+def family_figures(levels):
+    frequency = sweep()
+    return grid_figures((level, loop_figures(frequency, family_gain(frequency, peak_ugf(level)))) for level in levels)
+
+
+def test_fine_grid_catches_narrow_peak():
+    check_grid(grid(20), 1.8)
+    figures = family_figures(grid(20))
+    assert figures.gbw_max_at_mv == 820
+    assert figures.gbw_spread == pytest.approx(peak_ugf(820) / 10e6, rel=0.01)
+    assert figures.gbw_spread > 1.3
+
+
+def test_coarse_grid_misses_peak_and_is_refused():
+    # Show the 200 mV grid would hide the peak
+    assert family_figures(grid(200)).gbw_spread < 1.01
+
+    with pytest.raises(LoopError, match="steps 200 mV"):
+        check_grid(grid(200), 1.8)
+
+
+@pytest.mark.parametrize("levels, vdd, message", [
+    (grid(20)[1:], 1.8, "starts at 120 mV"),
+    (grid(20)[:-1], 1.8, "ends at 1680 mV"),
+    (grid(20), 1.98, "ends at 1700 mV, not at 1880 mV"),
+    ([90] + grid(20), 1.8, "starts at 90 mV"),
+    (grid(20) + [1720], 1.8, "ends at 1720 mV"),
+    ([level for level in grid(20) if level != 900], 1.8, "steps 40 mV from 880 mV"),
+    ([100], 0.2 + 1e-9, "has 1 level"),
+])
+def test_grid_check_refuses(levels, vdd, message):
+    with pytest.raises(LoopError, match=message):
+        check_grid(levels, vdd)
+
+
+@pytest.mark.parametrize("levels, vdd", [
+    (grid(20), 1.8),
+    (list(range(100, 1521, 20)), 1.62),
+    (list(range(101, 1882, 20)), 1.98),
+    ([100, 119, 139, 150] + list(range(160, 1701, 20)), 1.8),
+])
+def test_grid_check_accepts(levels, vdd):
+    check_grid(levels, vdd)
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "not set"),
+    ("", "is not a number"),
+    ("1V8", "is not a number"),
+    ("nan", "not a usable supply"),
+    ("0.1", "not a usable supply"),
+])
+def test_supply_from_environment_refuses(monkeypatch, value, message):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", value)
+    with pytest.raises(LoopError, match=message):
+        supply_from_environment()
+
+
+# Command line
+
+@pytest.fixture
+def grid_folder(tmp_path):
+    """A 20 mV grid of loop_<mV>.data files for VDD = 1.8 V."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    frequency = sweep(per_decade=10)
+    for level in grid(20):
+        write_loop(folder / f"loop_{level:04d}.data", frequency, family_gain(frequency, peak_ugf(level)))
+    return folder
+
+
+def run_loop(arguments, vdd="1.8", signoff_dir=None):
+    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_VDD", "SIGNOFF_DIR")}
+    environment["PYTHONPATH"] = str(ROOT)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run(
+        [sys.executable, "-m", "measure.loop", *map(str, arguments)],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
+    )
+
+
+def parse_figures(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unexpected line {line!r}"
+        figures[name] = float(value)
+    return figures
+
+
+def test_command_prints_exactly_the_figures(grid_folder):
+    result = run_loop([grid_folder])
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == FIGURE_NAMES
+    assert all("e" not in line.split(" = ")[1] for line in lines)
+
+    figures = parse_figures(result.stdout)
+    expected = measure_folder(grid_folder, 1.8)
+    assert figures["gbw_min_mhz"] == pytest.approx(expected.gbw_min_mhz, rel=1e-5)
+    assert figures["gbw_spread"] == pytest.approx(expected.gbw_spread, rel=1e-5)
+    assert figures["pm_min_deg"] == pytest.approx(expected.pm_min_deg, rel=1e-5)
+    assert figures["gain_margin_db"] == pytest.approx(expected.gain_margin_db, rel=1e-5)
+    assert figures["gbw_max_at_mv"] == 820
+    assert figures["gbw_min_at_mv"] == expected.gbw_min_at_mv
+    assert figures["gbw_spread"] > 1.3
+    assert "lower bound" in result.stderr
+
+
+def test_command_reads_signoff_dir(grid_folder):
+    result = run_loop([], signoff_dir=grid_folder)
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == FIGURE_NAMES
+
+
+def damage_empty(folder):
+    (folder / "loop_0900.data").write_text("")
+
+
+def damage_garbled(folder):
+    path = folder / "loop_0900.data"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5][:20] + "#" + lines[5][21:]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_nan(folder):
+    path = folder / "loop_0900.data"
+    lines = path.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:2] + ["nan"])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_header(folder):
+    path = folder / "loop_0900.data"
+    text = path.read_text()
+    path.write_text(text.replace("loopgain", "v(out)", 2))
+
+
+def damage_short_line(folder):
+    path = folder / "loop_0900.data"
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def damage_never_crossing(folder):
+    frequency = sweep(stop=1e5, per_decade=10)
+    write_loop(folder / "loop_0900.data", frequency, family_gain(frequency, 10e6))
+
+
+def damage_missing(folder):
+    (folder / "loop_0900.data").unlink()
+
+
+def damage_coarse(folder):
+    for path in folder.glob("loop_*.data"):
+        if int(path.stem[5:]) % 200 != 100:
+            path.unlink()
+
+
+def damage_stray_name(folder):
+    (folder / "loop_0900.data").rename(folder / "loop_900.data")
+
+
+def damage_all(folder):
+    for path in folder.glob("loop_*.data"):
+        path.unlink()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (damage_empty, "loop_0900.data: file is empty"),
+    (damage_garbled, "loop_0900.data, line 6: value"),
+    (damage_nan, "loop_0900.data, line 6: value 'nan' is NaN"),
+    (damage_header, "loop_0900.data, line 1: header has no vector 'loopgain'"),
+    (damage_short_line, "loop_0900.data, line 92: 2 columns"),
+    (damage_never_crossing, "loop_0900.data: loop gain never crosses unity"),
+    (damage_missing, "steps 40 mV from 880 mV"),
+    (damage_coarse, "steps 200 mV"),
+    (damage_stray_name, "loop_900.data: name is not"),
+    (damage_all, "holds no loop_"),
+])
+def test_command_fails_on_bad_input(grid_folder, damage, message):
+    damage(grid_folder)
+    result = run_loop([grid_folder])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("vdd, message", [
+    (None, "SIGNOFF_VDD is not set"),
+    ("1.8V", "is not a number"),
+    ("1.98", "ends at 1700 mV, not at 1880 mV"),
+])
+def test_command_fails_on_bad_supply(grid_folder, vdd, message):
+    result = run_loop([grid_folder], vdd=vdd)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_command_fails_without_folder(tmp_path):
+    result = run_loop([])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+    result = run_loop([tmp_path / "absent"])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "is not a folder" in result.stderr
