@@ -20,7 +20,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 .DELETE_ON_ERROR:
-.PHONY: all test clean
+.PHONY: all test signoff plots clean
 
 all: $(NETLISTS)
 
@@ -100,6 +100,16 @@ test: all
 	done; \
 	if [ -n "$$failed" ]; then echo "test: FAILED:$$failed" >&2; exit 1; fi; \
 	echo "test: all passed"
+
+# Sign-off of every configuration, and the datasheet plots from its runs
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff: $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run "$$config" < /dev/null || exit 1; \
+	done
+
+plots:
+	MPLBACKEND=Agg $(PYTHON) -m doc.plots
 
 clean:
 	rm -rf $(BUILD) .pytest_cache

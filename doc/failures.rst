@@ -44,8 +44,20 @@ Headroom at the fast-pfet corners
 ---------------------------------
 
 At fs_hot the lvt pfet threshold falls to about 0.08 V at L = 0.5 um
-(0.17 V at L = 1 um), against 0.69 V at ss_cold. O1 then needs only 0.19 V
-of gate drive, which leaves about 0.2 V for the summing source and cascode
-above gp, so both leave saturation. The loop gain falls to about 44 dB at
-mid-rail and the GBW to 3.9 MHz at the range end. This is open and listed
-in ``signoff/pending``.
+(0.17 V at L = 1 um), against 0.69 V at ss_cold. With the first sizes, O1
+needed only 0.19 V of gate drive at fs_hot, which left about 0.2 V for the
+summing source and cascode above gp, so both left saturation. The P pair's
+drains also sat above its gate plus its threshold at a 0.1 V input. The loop
+gain fell to about 44 dB at mid-rail, the GBW to 3.9 MHz at the low end and
+the spread to 3.5.
+
+The first attempt widened the summing sources (200/4) and the summing
+mirror (50/2) to lower their saturation voltages at equal mismatch, and cut
+the drops across them to 0.2 V (sources) and 0.15 V (mirror). The GBW then
+holds at least 8.3 MHz at every corner, and the fs_hot spread fell to 1.62.
+A longer O1 (240/1) was also simulated and gave no gain at fs_hot while
+costing 6 degrees of phase margin at tt, so it was not kept. The spread at
+fs_hot, ff_hot and sf_hot and the follow error at fs_hot are still open.
+At 105 C the output devices need about 4 UT (0.13 V) to saturate, more than
+the 0.1 V left at the range ends, and the P pair at fs_hot is 13% stronger
+than the N pair.
