@@ -20,7 +20,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 .DELETE_ON_ERROR:
-.PHONY: all test signoff plots clean
+.PHONY: all test signoff plots loop-fine clean
 
 all: $(NETLISTS)
 
@@ -110,6 +110,19 @@ signoff: all
 
 plots:
 	MPLBACKEND=Agg $(PYTHON) -m doc.plots
+
+# Loop figures on the 20 mV grid against a 5 mV grid, kept in runs/
+loop-fine: all
+	@mkdir -p runs
+	@echo "# make loop-fine: loop bench at 20 mV and 5 mV steps" > runs/loop_fine.txt
+	@for corner in ss_cold ff_hot; do \
+	  for step in 20 5; do \
+	    echo "loop-fine: $$corner at $$step mV"; \
+	    $(SIGNOFF) sim signoff/follower.toml loop --corner $$corner --at loop_step_mv=$$step < /dev/null \
+	      | grep '^loop ' >> runs/loop_fine.txt || exit 1; \
+	  done; \
+	done
+	@cat runs/loop_fine.txt
 
 clean:
 	rm -rf $(BUILD) .pytest_cache

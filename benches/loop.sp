@@ -13,6 +13,11 @@ cref vdd ibias 0.5p
 vsrc source 0 dc 0.9
 rsrc source in 10k
 
+* Carry the grid step into the control block on a dummy source, so that
+* a finer sweep can be run with --at loop_step_mv=5.
+.param loop_step_mv=20
+vstep step 0 {loop_step_mv}
+
 * loop broken at inn by voltage injection
 xdut in inn out ibias vdd 0 follower_amp
 vinj inn out dc 0 ac 1
@@ -22,13 +27,14 @@ cload out 0 2p
 set num_threads=1
 save out inn
 
-* input levels in 20 mV steps
+* input levels, 20 mV apart unless a finer step is asked for
 let supply = @vdd[dc]
-let last = floor((supply*1000 - 200)/20 + 1e-6)
+let step_mv = @vstep[dc]
+let last = floor((supply*1000 - 200)/step_mv + 1e-6)
 let k = 0
 
 while k <= last
-  let mv = 100 + 20*k
+  let mv = 100 + step_mv*k
   let level = mv/1000
   alter vsrc dc = $&level
   ac dec 20 1k 10g

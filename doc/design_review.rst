@@ -33,9 +33,10 @@ plan added case S1. Where a row says "open", the case is listed in
      - The loop bench steps the input by 20 mV over the whole range, and the
        measurement code refuses a coarser grid.
      - ``loop`` bench; measurement tests with a narrow GBW peak between
-       coarse points. A 5 mV sweep of the same circuit without wire loads,
-       run outside CI, agreed with the 20 mV grid within 0.1% in spread at
-       tt, ss_cold and ff_hot.
+       coarse points. ``make loop-fine`` reruns the loop bench at 5 mV steps
+       outside CI and keeps the result in ``runs/loop_fine.txt``. It agreed
+       with the 20 mV grid within 0.1% in GBW and spread at ss_cold and
+       ff_hot.
    * - R3
      - The gm peak inside a hand-over is about 1.22 times mid-rail, above the
        range ends, and a pair skew at sf_hot or fs_hot pushes the spread to

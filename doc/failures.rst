@@ -2,8 +2,11 @@ Design failures
 ===============
 
 Each failure met while the follower was designed is kept here with its
-cause and its fix. Figures come from ngspice runs of the first-cut netlists
-at the corner named.
+cause and its fix. Figures come from ngspice runs, at the corner named, of
+design copies of the leaf netlists without the estimated wire loads, with a
+loop sweep, an operating-point listing and 20 or 30 mismatch samples. Those
+scripts were design aids and are not part of the project. The sign-off
+figures of the kept circuit are in the datasheet.
 
 GBW collapse at the range ends
 ------------------------------
@@ -61,3 +64,11 @@ fs_hot, ff_hot and sf_hot and the follow error at fs_hot are still open.
 At 105 C the output devices need about 4 UT (0.13 V) to saturate, more than
 the 0.1 V left at the range ends, and the P pair at fs_hot is 13% stronger
 than the N pair.
+
+The second attempt ran the summing sources in weak inversion (400/4) with
+0.13 V across them and doubled the P cascodes, to free headroom above gp.
+The fs_hot spread moved only from 1.62 to 1.59 while the phase margin at
+ff_hot fell to 54.7 degrees, so it was not kept. The third attempt lowered
+the 1:3 mirrors to 1:2.5 and 1:2.75 to flatten the gm peak of the
+hand-over. The spread at the hot corners stayed between 1.39 and 1.63,
+because the loss at the range ends sets it, so it was not kept either.
