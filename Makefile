@@ -28,17 +28,14 @@ all: $(NETLISTS)
 #
 # xschem exits 0 after a missing symbol and only comments the instance out,
 # so its log and the netlist are both searched before the netlist is kept.
-# Each run gets its own output folder, so parallel runs never share a file.
+# Each run gets its own output folder and HOME, because parallel runs that
+# share $HOME/.xschem can fail while it is first written.
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/xschemrc
 	@echo "netlist: $* from $<"
 	@rm -rf $(WORK_DIR)/$*
 	@mkdir -p $(WORK_DIR)/$* $(NETLIST_DIR)
-	@home="$${HOME:-}"; \
-	if [ -z "$$home" ] || ! mkdir -p "$$home/.xschem" 2>/dev/null || [ ! -w "$$home/.xschem" ]; then \
-	  home="$(CURDIR)/$(WORK_DIR)/home"; \
-	  mkdir -p "$$home/.xschem"; \
-	  echo "netlist: $* uses $$home as HOME"; \
-	fi; \
+	@home="$(CURDIR)/$(WORK_DIR)/$*/home"; \
+	mkdir -p "$$home/.xschem"; \
 	log="$(WORK_DIR)/$*/xschem.log"; \
 	netlist="$(WORK_DIR)/$*/$*.spice"; \
 	status=0; \

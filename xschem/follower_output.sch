@@ -64,17 +64,15 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 960 -380 0 0 {name=R1
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 960 -380 0 0 {name=R1
 L=20
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 960 -80 0 0 {name=R2
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 960 -80 0 0 {name=R2
 L=20
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 420 -460 0 1 {name=p6 lab=vdd}
