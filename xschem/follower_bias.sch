@@ -261,10 +261,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 520 -1520 0 0 {name=RCP
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 -1520 0 0 {name=RCP
 L=45
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1320 0 0 {name=MSK_CP
@@ -295,10 +294,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 1420 -1520 0 0 {name=RCN
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1420 -1520 0 0 {name=RCN
 L=32
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1320 0 0 {name=MCN_REP
