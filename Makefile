@@ -121,6 +121,8 @@ loop-fine: all
 	done
 	@cat runs/loop_fine.txt
 
+include benches.mk
+
 clean:
 	rm -rf $(BUILD) .pytest_cache
 	find . -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -1,12 +1,12 @@
-* follower start-up from a supply ramp
+* follower start-up from a fast supply ramp
 
 .include spice/follower_amp.spice
 .include spice/follower.spice
 
-* Supply and bias reference ramp up together in 10 us. The dc values give
-* the operating point that the ramp must end in.
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-iref vdd ibias dc 10u pwl(0 0 10u 10u)
+* Supply and bias reference ramp up together in 1 us. The ramp is kept
+* short so that a slow start shows after its end instead of hiding in it.
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+iref vdd ibias dc 10u pwl(0 0 1u 10u)
 rref vdd ibias 10meg
 cref vdd ibias 0.5p
 
@@ -20,64 +20,36 @@ cload out 0 2p
 .control
 set num_threads=1
 save in out
-+ @m.xdut.xamp.xinput.xmtailn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xamp.xinput.xmmirn_out.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xamp.xinput.xmtailp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xamp.xinput.xmmirp_out.msky130_fd_pr__pfet_01v8[id]
 
-* tail currents at the operating point
-op
-let tail_n_op = @m.xdut.xamp.xinput.xmtailn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xamp.xinput.xmmirn_out.msky130_fd_pr__nfet_01v8[id]
-let tail_p_op = abs(@m.xdut.xamp.xinput.xmtailp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xinput.xmmirp_out.msky130_fd_pr__pfet_01v8[id])
-set op_plot = $curplot
-
-* ramp from all nodes at zero
-tran 10n 30u 0 20n uic
+* ramp from all nodes at zero, then 20 us of the final supply
+tran 10n 21u 0 20n uic
 
 * error against the 10 mV band
 let error = abs(v(out) - v(in))
 let last = length(time) - 1
-let outside = (error gt 0.01) * (time ge 10u)
-let last_outside = vecmax(outside*time)
+let index = vector(length(time))
+let outside = (error gt 0.01) * (time ge 1u)
+let last_outside = vecmax(outside*index)
 
-* Find the last band entry after the ramp. A meas is run only when an
-* entry is known to exist, so that a failed meas never stands for zero.
+* Interpolate the band entry between the last sample outside the band and
+* the next. No sample outside after the ramp means the output was already
+* in the band when the ramp ended.
 let settled = -1
 if error[last] < 0.01
-  if last_outside < 10u
-    let settled = 10u
+  if last_outside < 1
+    let settled = 1u
   else
-    let band_entry = -1
-    meas tran band_entry when error=0.01 fall=last from=10u
-    if band_entry > last_outside
-      let settled = band_entry
-    end
+    let i = last_outside
+    let above = error[i] - 0.01
+    let below = 0.01 - error[i + 1]
+    let settled = time[i] + (time[i + 1] - time[i])*above/(above + below)
   end
 end
 
-* start-up figures
-if settled >= 10u
-  let time_us = (settled - 10u)*1e6
+* time from the end of the ramp
+if settled >= 1u
+  let time_us = (settled - 1u)*1e6
   print time_us
-end
-
-* Compare both tails after the ramp with the operating point, so that a
-* ring of switches and mirrors latched at power-up is caught.
-let tail_n = @m.xdut.xamp.xinput.xmtailn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xamp.xinput.xmmirn_out.msky130_fd_pr__nfet_01v8[id]
-let tail_p = abs(@m.xdut.xamp.xinput.xmtailp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xinput.xmmirp_out.msky130_fd_pr__pfet_01v8[id])
-let tail_n_end = -1
-let tail_p_end = -1
-meas tran tail_n_end avg tail_n from=28u to=30u
-meas tran tail_p_end avg tail_p from=28u to=30u
-let n_op = {$op_plot}.tail_n_op
-let p_op = {$op_plot}.tail_p_op
-if tail_n_end > 0 and tail_p_end > 0 and n_op > 0 and p_op > 0
-  let error_n = abs(tail_n_end/n_op - 1)
-  let error_p = abs(tail_p_end/p_op - 1)
-  let tail_error_pct = 100*((error_n gt error_p)*error_n + (error_n le error_p)*error_p)
-  let tail_n_ua = 1e6*tail_n_end
-  let tail_p_ua = 1e6*tail_p_end
-  print tail_error_pct tail_n_ua tail_p_ua
 end
 .endc
 

@@ -176,7 +176,7 @@ voltage comes from a replica of the switch stacked on a replica tail that
 is held just inside triode. At ss_cold both pairs carry at least 90% of
 their tails over 80 mV of input, and the gain of the ring of switches and
 mirrors stays at most 0.016, so it cannot latch. The ``handover`` and
-``startup`` benches check both at every corner.
+``tails`` benches check both at every corner.
 
 Biasing
 -------

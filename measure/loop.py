@@ -17,6 +17,7 @@ GRID_STEP_MV = 20
 RANGE_MARGIN_MV = 100
 RANGE_SLACK_MV = 1
 START_PHASE_DEG = (-135.0, 45.0)
+LOW_FREQUENCY_HZ = 1e3
 
 
 class LoopError(Exception):
@@ -28,6 +29,7 @@ class LoopFigures:
     ugf_hz: float
     phase_margin_deg: float
     gain_margin_db: float
+    low_gain_db: float
     gain_margin_bound: bool = False
 
 
@@ -39,6 +41,8 @@ class GridFigures:
     gain_margin_db: float
     gbw_max_at_mv: int
     gbw_min_at_mv: int
+    gain_min_db: float
+    gain_min_at_mv: int
     gain_margin_bound: bool = False
 
 
@@ -47,7 +51,7 @@ def interpolate(values, i, fraction):
 
 
 def loop_figures(frequency, gain):
-    """Unity-gain frequency, phase margin and gain margin of one loop-gain curve."""
+    """Unity-gain frequency, phase margin, gain margin and 1 kHz gain of one loop-gain curve."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.shape != gain.shape or frequency.size < 2:
@@ -91,7 +95,18 @@ def loop_figures(frequency, gain):
     phase_margin = min(180 + interpolate(phase, i, fraction) for i, fraction in crossings)
 
     gain_margin, bound = gain_margin_db(gain_db, phase, first, first_fraction, phase_at_ugf)
-    return LoopFigures(float(ugf), float(phase_margin), float(gain_margin), bound)
+    low_gain = gain_at_db(frequency, gain_db, LOW_FREQUENCY_HZ)
+    return LoopFigures(float(ugf), float(phase_margin), float(gain_margin), float(low_gain), bound)
+
+
+def gain_at_db(frequency, gain_db, at_hz):
+    """Loop gain in dB at one frequency, interpolated in log frequency."""
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise LoopError(
+            f"loop gain sweep spans {frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz, "
+            f"the gain at {at_hz:.6g} Hz is needed"
+        )
+    return np.interp(np.log10(at_hz), np.log10(frequency), gain_db)
 
 
 def gain_margin_db(gain_db, phase, first, first_fraction, phase_at_ugf):
@@ -126,6 +141,7 @@ def grid_figures(results):
     ugf_min_level, ugf_min = min(((level, figures.ugf_hz) for level, figures in results), key=lambda item: item[1])
     ugf_max_level, ugf_max = max(((level, figures.ugf_hz) for level, figures in results), key=lambda item: item[1])
     worst_gain = min((figures for _, figures in results), key=lambda figures: figures.gain_margin_db)
+    low_gain_level, low_gain = min(((level, figures.low_gain_db) for level, figures in results), key=lambda item: item[1])
 
     return GridFigures(
         gbw_min_mhz=ugf_min / 1e6,
@@ -134,6 +150,8 @@ def grid_figures(results):
         gain_margin_db=worst_gain.gain_margin_db,
         gbw_max_at_mv=ugf_max_level,
         gbw_min_at_mv=ugf_min_level,
+        gain_min_db=low_gain,
+        gain_min_at_mv=low_gain_level,
         gain_margin_bound=worst_gain.gain_margin_bound,
     )
 
@@ -228,6 +246,8 @@ def main(argv=None):
     print(f"gain_margin_db = {plain(figures.gain_margin_db)}")
     print(f"gbw_max_at_mv = {figures.gbw_max_at_mv}")
     print(f"gbw_min_at_mv = {figures.gbw_min_at_mv}")
+    print(f"gain_min_db = {plain(figures.gain_min_db)}")
+    print(f"gain_min_at_mv = {figures.gain_min_at_mv}")
     return 0
 
 

@@ -25,7 +25,10 @@ from measure.waveform import read_loop_gain
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 TWO_PI = 2 * math.pi
-FIGURE_NAMES = ["gbw_min_mhz", "gbw_spread", "pm_min_deg", "gain_margin_db", "gbw_max_at_mv", "gbw_min_at_mv"]
+FIGURE_NAMES = [
+    "gbw_min_mhz", "gbw_spread", "pm_min_deg", "gain_margin_db", "gbw_max_at_mv", "gbw_min_at_mv",
+    "gain_min_db", "gain_min_at_mv",
+]
 
 
 # Analytic loop gains
@@ -50,6 +53,12 @@ def two_pole_ugf_pm(a0, p1, p2):
     c = 1 - a0 ** 2
     w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     return w / TWO_PI, 180 - math.degrees(math.atan(w / p1) + math.atan(w / p2))
+
+
+def gain_db_at(frequency, a0, poles):
+    """Exact |A0 / prod(1 + s/p)| in dB at one frequency."""
+    w = TWO_PI * frequency
+    return 20 * math.log10(a0) - sum(10 * math.log10(1 + (w / p) ** 2) for p in poles)
 
 
 def three_pole_gain_margin(a0, p1, p2, p3):
@@ -178,14 +187,51 @@ def test_inverted_loop_gain_raises():
         loop_figures(frequency, -poles_gain(frequency, 1e4, [TWO_PI * 1e3, TWO_PI * 15e6]))
 
 
+# Gain at 1 kHz
+
+@pytest.mark.parametrize("a0, f1, f2, start", [
+    (1e4, 1e3, 15e6, 1.0),
+    (3e3, 300.0, 8e6, 1.0),
+    (1e5, 50.0, 40e6, 1e3),
+    (2e4, 5e3, 20e6, 1e3),
+])
+def test_gain_at_1k_two_poles(a0, f1, f2, start):
+    frequency = sweep(start=start)
+    poles = [TWO_PI * f1, TWO_PI * f2]
+    figures = loop_figures(frequency, poles_gain(frequency, a0, poles))
+    assert figures.low_gain_db == pytest.approx(gain_db_at(1e3, a0, poles), abs=0.01)
+
+
+def test_gain_at_1k_between_points():
+    # Ten points a decade put 1 kHz between two of them
+    frequency = sweep(start=3.0, per_decade=10)
+    assert not np.any(np.isclose(frequency, 1e3))
+    poles = [TWO_PI * 2e3, TWO_PI * 30e6]
+    figures = loop_figures(frequency, poles_gain(frequency, 1e4, poles))
+    assert figures.low_gain_db == pytest.approx(gain_db_at(1e3, 1e4, poles), abs=0.1)
+
+
+def test_ngspice_three_pole_gain_at_1k():
+    frequency, gain = read_loop_gain(CASES / "loop_ngspice_three_pole.data")
+    poles = [1 / (1e6 * 16e-12), 1 / (1e3 * 5e-12), 1 / (1e3 * 1e-12)]
+    assert loop_figures(frequency, gain).low_gain_db == pytest.approx(gain_db_at(1e3, 1000.0, poles), abs=0.01)
+
+
+def test_sweep_above_1k_raises():
+    frequency = sweep(start=2e3)
+    with pytest.raises(LoopError, match="the gain at 1000 Hz is needed"):
+        loop_figures(frequency, poles_gain(frequency, 1e4, [TWO_PI * 1e3, TWO_PI * 15e6]))
+
+
 # Worst over the grid
 
 def figure_rows():
     """Three levels whose worst figures each fall on a different level."""
     return [
-        (100, LoopFigures(ugf_hz=9e6, phase_margin_deg=70.0, gain_margin_db=12.0, gain_margin_bound=True)),
-        (120, LoopFigures(ugf_hz=12e6, phase_margin_deg=58.0, gain_margin_db=15.0)),
-        (140, LoopFigures(ugf_hz=10e6, phase_margin_deg=64.0, gain_margin_db=11.0)),
+        (100, LoopFigures(ugf_hz=9e6, phase_margin_deg=70.0, gain_margin_db=12.0, low_gain_db=75.0,
+                          gain_margin_bound=True)),
+        (120, LoopFigures(ugf_hz=12e6, phase_margin_deg=58.0, gain_margin_db=15.0, low_gain_db=80.0)),
+        (140, LoopFigures(ugf_hz=10e6, phase_margin_deg=64.0, gain_margin_db=11.0, low_gain_db=81.0)),
     ]
 
 
@@ -200,6 +246,8 @@ def test_grid_worst_in_any_order(order):
         gain_margin_db=11.0,
         gbw_max_at_mv=120,
         gbw_min_at_mv=100,
+        gain_min_db=75.0,
+        gain_min_at_mv=100,
         gain_margin_bound=False,
     )
 
@@ -207,8 +255,8 @@ def test_grid_worst_in_any_order(order):
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_grid_keeps_lower_bound_flag_of_worst_gain_margin(worst_first):
     rows = [
-        (100, LoopFigures(10e6, 60.0, 9.5, gain_margin_bound=True)),
-        (120, LoopFigures(10e6, 60.0, 14.0)),
+        (100, LoopFigures(10e6, 60.0, 9.5, 80.0, gain_margin_bound=True)),
+        (120, LoopFigures(10e6, 60.0, 14.0, 80.0)),
     ]
     if not worst_first:
         rows.reverse()
@@ -239,6 +287,23 @@ def test_fine_grid_catches_narrow_peak():
     assert figures.gbw_max_at_mv == 820
     assert figures.gbw_spread == pytest.approx(peak_ugf(820) / 10e6, rel=0.01)
     assert figures.gbw_spread > 1.3
+
+
+@pytest.mark.parametrize("sag_mv", [100, 1700])
+def test_grid_finds_smallest_gain_at_1k(sag_mv):
+    # The gain at 1 kHz falls from 80 dB to 40 dB towards one end of the range
+    frequency = sweep()
+    p2 = TWO_PI * 60e6
+    results, expected = [], {}
+    for level in grid(20):
+        a0 = 10 ** ((80 - 40 * math.exp(-abs(level - sag_mv) / 60)) / 20)
+        p1 = pole_for_ugf(10e6, a0, p2)
+        results.append((level, loop_figures(frequency, poles_gain(frequency, a0, [p1, p2]))))
+        expected[level] = gain_db_at(1e3, a0, [p1, p2])
+    figures = grid_figures(results)
+    assert figures.gain_min_at_mv == sag_mv
+    assert figures.gain_min_db == pytest.approx(expected[sag_mv], abs=0.01)
+    assert figures.gain_min_db == pytest.approx(min(expected.values()), abs=0.01)
 
 
 def test_coarse_grid_misses_peak_and_is_refused():
@@ -339,6 +404,8 @@ def test_command_prints_exactly_the_figures(grid_folder):
     assert figures["gain_margin_db"] == pytest.approx(expected.gain_margin_db, rel=1e-5)
     assert figures["gbw_max_at_mv"] == 820
     assert figures["gbw_min_at_mv"] == expected.gbw_min_at_mv
+    assert figures["gain_min_db"] == pytest.approx(expected.gain_min_db, rel=1e-5)
+    assert figures["gain_min_at_mv"] == expected.gain_min_at_mv
     assert figures["gbw_spread"] > 1.3
     assert "lower bound" in result.stderr
 

@@ -58,6 +58,16 @@ configuration in `signoff/`:
 
 `make plots` redraws the datasheet plots from the last sign-off runs.
 
+These runs are outside CI:
+
+- `make op-table` writes `doc/operating_points.rst`, the current and
+  saturation margin of every signal-path device at three inputs and five
+  corners.
+- `make crossings` runs every bench of both configurations once at three
+  crossing corners and keeps the figures in `runs/crossings.txt`.
+- `make offset-mc` runs the offset bench for 200 fixed-seed mismatch samples
+  at tt and writes the sigma and the worst sample to `runs/offset_mc.txt`.
+
 ## Tools
 
 The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3
@@ -74,6 +84,7 @@ SIGNOFF OPEN means that everything that failed is listed in
 | `spice/` | `follower_amp` with estimated wire loads, and `follower` |
 | `benches/` | one ngspice deck for each bench |
 | `measure/` | settling and loop-gain measurement code used by the benches |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
+| `signoff/` | the sign-off configurations (`follower_schematic.toml` holds the benches that probe devices), the locked rows and the pending list |
+| `tools/` | the crossing-corner and offset Monte Carlo runs |
 | `tests/` | tests of the measurement code, with their cases |
 | `doc/` | datasheet, design review, design failures and plots |
