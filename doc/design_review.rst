@@ -4,7 +4,8 @@ Design review
 The plan of the follower was reviewed before any circuit was designed, by
 working concrete cases through it by hand. The table keeps each fault that
 was shown, its fix and the run that now covers it. A second reading of the
-plan added case S1. Where a row says "open", the case is listed in
+plan added case S1. Cases L1 to L7 come from a review of the first working
+circuit, and V1 to V5 from a review of the revised headroom plan. Where a row says "open", the case is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -88,7 +89,10 @@ plan added case S1. Where a row says "open", the case is listed in
      - A planted 1:1 mirror moves the spread only to about 1.3.
      - high
      - The planted fault wires the P switch's gate to tailp.
-     - Not built yet (``fault_switch_gate`` in the pending list).
+     - ``[[fault]]`` of ``signoff/follower.toml`` (patch
+       ``tests/faults/switch_gate_tailp.patch``), which must fail
+       ``spec:gbw_spread``. On the schematic at tt the spread goes from
+       1.27 to 1.80 (loop bench, ``signoff sim``).
    * - R10
      - The 10 kOhm source adds about 41 uV rms to the output noise.
      - low
@@ -104,3 +108,116 @@ plan added case S1. Where a row says "open", the case is listed in
        ramp with the operating point.
      - Row ``startup_tails`` at every corner. Met: the largest departure is
        0.002%. No latch was seen, so no lockout was added.
+   * - L1
+     - At fs_hot and ff_hot O1 idles at \|Vgs\| 0.18 V and 0.24 V, the P
+       summing source and cascode sit in triode, and the loop gain at
+       mid-rail falls to 44 dB.
+     - high
+     - Longer O1, lower floor above gp. Tried together in attempts 4 to 7
+       of the design failures document. Attempt 4 raised the fs_hot loop
+       gain at mid-rail to 76.9 dB, but the GBW at the top of the range fell
+       below 8 MHz, so no attempt was kept.
+     - ``loop`` bench prints ``gain_min_db`` (stretch row ``gain_min``);
+       ``make op-table``. Open: 22.3 dB at the 0.1 V end at fs_hot
+       (``loop_gain_min`` and ``follower:spec:gbw_spread`` in the pending
+       list).
+   * - L2
+     - At a 0.1 V input at fs_hot the loop gain is 22 dB, the GBW 8.3 MHz
+       and the follow error 6.9 mV.
+     - high
+     - Fold nodes from replicas, class-AB idle current within a factor of
+       two. Tried in attempts 4 and 6, not kept.
+     - ``follow`` and ``loop`` at fs_hot and ff_hot, and ``make crossings``
+       at ff with 1.62 V and 105 C. Open: 6.9 mV at fs_hot and 6.59 mV at
+       that crossing (``follower:spec:follow`` and
+       ``crossing_ff_hot_low_supply`` in the pending list).
+   * - L3
+     - The gain margin at ff_hot is 10.2 dB against a limit of 10, and
+       extraction adds capacitance at gp, gn and out.
+     - high
+     - Compensation for 12 dB and 60 degrees on the schematic. R1 and R2
+       were swept from 2.9 to 6.7 kOhm, and the gain margin peaks at the
+       present 4.8 kOhm.
+     - ``loop`` at every corner and at the crossings. Open: the crossing at
+       ss, -40 C with res and cap low gives 44.4 degrees and 7.97 dB
+       (``crossing_ss_cold_rc_low`` in the pending list).
+   * - L4
+     - The spread at tt is 1.27, with the plateaus above the both-pairs
+       middle and the tails in triode at the range ends.
+     - medium
+     - Budget the spread from the plateaus, the hand-over peak and the
+       range-end loss. The 1:3 ratio stays.
+     - ``loop`` prints where the largest and smallest GBW fall
+       (``gbw_max_at_mv``, ``gbw_min_at_mv``). At tt the largest is at the
+       P hand-over (1.26 V) and the smallest at the top end (1.70 V).
+   * - L5
+     - The start-up row reads 0 us, because the output follows a 10 us
+       supply ramp.
+     - medium
+     - ``startup`` ramps the supply and reference in 1 us and reads nets
+       only. The tail-latch check keeps its 10 us ramp in ``tails``.
+     - ``startup`` at every corner (row ``startup``); ``tails`` at every
+       corner in ``signoff/follower_schematic.toml`` (row
+       ``startup_tails``).
+   * - L6
+     - The handover, start-up tail and output-zero benches probe devices by
+       instance name, which extraction renumbers.
+     - medium
+     - Device-probing benches moved to ``signoff/follower_schematic.toml``,
+       which always simulates the schematic. A test checks that no bench of
+       ``signoff/follower.toml`` probes a device.
+     - ``signoff run`` on both configurations; ``tests/test_probes.py``.
+   * - L7
+     - The overlap row reads exactly its 80 mV limit at ss_cold on a 5 mV
+       sweep.
+     - low
+     - The row's about-text states that it is counted on the 5 mV grid and
+       can read up to 5 mV off the true span.
+     - ``handover`` at ss_cold, row ``handover_overlap``. The crossing at
+       ss, -40 C with res and cap low reads 80 mV as well.
+   * - V1
+     - The measured P summing source and cascode need 0.38 to 0.41 V at
+       ff_hot and fs_hot, above the plan's floor.
+     - high
+     - Summing sources 400/4, P cascodes 120/0.5, fold nodes from replicas.
+       Tried in attempts 4 and 6 (cascp from a replica of the summing
+       source under a narrow cascode diode). Alone, it left the corner
+       figures within 2% of the first circuit. Not kept, so RCP and RCN
+       still set the fold nodes.
+     - Operating-point table at 105 C (``make op-table``): MSRC1 at
+       -53 mV and MCP1 at -185 mV of saturation margin at fs_hot. Open.
+   * - V2
+     - An O1 dense enough for 0.35 V at fs_hot cannot saturate 0.1 V from
+       the rail, and R1's zero moves to the right half-plane.
+     - high
+     - O1 at L = 1 um near IC 2 at 105 C, R1 from gm(O1) at VDD-0.1 V.
+       O1 at 100/1 and 160/1 was tried (attempts 4 and 5). At 54 uA it
+       needs about 0.14 V to saturate, and its current rises at the top of
+       the range, so the GBW there fell to 6.7 to 7.0 MHz at fs_hot.
+     - ``loop``, ``output_zero`` and ``follow`` at every corner. Open, with
+       the spread row.
+   * - V3
+     - A longer O1 lowers the second pole to 60 to 75 MHz at ff_hot.
+     - high
+     - Miller capacitors 1.4 times larger, tails raised. With O1 at
+       L = 1 um and 0.8 pF capacitors the phase margin at ff_hot was 42
+       degrees (attempt 7), and with 1.15 pF it was 58.8 degrees.
+     - ``loop`` at ff_hot at both range ends, schematic and extracted.
+       Not kept with O1, see V2.
+   * - V4
+     - The floating P device (8/0.35) and its replica run at very
+       different Vds, so the idle current follows the P corner.
+     - medium
+     - Floating P device and replica at L = 1 um. In attempt 4 the idle
+       current at mid-rail went from 73.8 to 41.8 uA at fs_hot (27.4 uA at
+       ss_cold), within a factor of two. Not kept, see V2.
+     - ``quiescent`` and the operating-point table at every corner.
+   * - V5
+     - The spread at tt is about 4% above the pairs' gm law.
+     - high
+     - Found on the loop bench and the operating points at tt: the tail
+       currents do not change between 0.1 V and 0.2 V, while O1 and O2
+       leave saturation at the range ends (at 1.7 V O1 carries 51.6 uA with
+       gm 602 uS and gds 289 uS, against 16 uS at 0.1 V). The output stage's gain, not the tails,
+       sets the range-end loss.
+     - ``loop`` at tt on the 20 mV grid, with ``make op-table``.

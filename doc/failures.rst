@@ -88,8 +88,9 @@ between inputs of 0.1 V and 0.2 V (9.1 uA steered by the N switch and
 the end plateau but not the drop inside it. The GBW falls from 16.3 MHz at
 0.2 V to 14.9 MHz at 0.1 V, and from 16.4 MHz at 1.56 V to 13.8 MHz at
 1.7 V, because the output device on the near rail leaves saturation. At
-1.7 V O1 carries 51.6 uA with gm 441 uS and gds 370 uS, so the output
-stage's gain falls to a few and the Miller capacitors lose it. The range
+1.7 V O1 carries 51.6 uA with gm 602 uS and gds 289 uS (16 uS with the
+output at 0.1 V), so the output stage's gain falls to a few and the
+Miller capacitors lose part of it. The range
 ends, not the hand-over peak, set the spread at every corner.
 
 Attempt 4 made the plan's changes together: summing sources 400/4 at
