@@ -122,6 +122,7 @@ loop-fine: all
 	@cat runs/loop_fine.txt
 
 include benches.mk
+include layout/layout.mk
 
 clean:
 	rm -rf $(BUILD) .pytest_cache

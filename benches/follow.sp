@@ -1,6 +1,5 @@
 * follower tracking over the input range
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * Tighten the tolerance: the default lets a node sit 1.7 mV off at 1.7 V,

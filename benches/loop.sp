@@ -1,6 +1,5 @@
 * follower loop gain across the input range
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * supply and bias reference

@@ -1,6 +1,5 @@
 * follower output noise
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * Use the sparse solver: KLU gives wrong .noise results.

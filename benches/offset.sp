@@ -1,6 +1,5 @@
 * follower offset at three input levels
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * supply and bias reference

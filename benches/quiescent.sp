@@ -1,6 +1,5 @@
 * follower quiescent supply current
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * supply and bias reference

@@ -1,6 +1,5 @@
 * follower start-up from a fast supply ramp
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * Supply and bias reference ramp up together in 1 us. The ramp is kept

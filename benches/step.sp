@@ -1,6 +1,5 @@
 * follower large-step settling
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * Tighten the tolerance: the default lets a node sit 1.3 mV off at 1.3 V,

@@ -1,6 +1,5 @@
 * follower supply rejection
 
-.include spice/follower_amp.spice
 .include spice/follower.spice
 
 * supply with unit ripple and bias reference
