@@ -39,11 +39,11 @@ set devices {
     XMSWP_REP    pfet_01v8      20    0.5   2    switchp  switchp  spa      vdd      misc_p
     XMCP_REP     pfet_01v8      5     0.5   1    cpx      cpx      vdd      vdd      misc_p
     XMO1_REP     pfet_01v8_lvt  48    0.5   8    fpa      fpa      vdd      vdd      misc_p
-    XMSRC_REF    pfet_01v8      50    4     5    srcp     srcp     vdd      vdd      source_ref
+    XMSRC_REF    pfet_01v8      25    2     5    srcp     srcp     vdd      vdd      source_ref
     XMFP_REP     pfet_01v8_lvt  4     0.35  1    floatp   floatp   fpa      fpa      float_rep
 
-    XMSRC1       pfet_01v8      200   4     20   dn1      srcp     vdd      vdd      source
-    XMSRC2       pfet_01v8      200   4     20   dn2      srcp     vdd      vdd      source
+    XMSRC1       pfet_01v8      100   2     20   dn1      srcp     vdd      vdd      source
+    XMSRC2       pfet_01v8      100   2     20   dn2      srcp     vdd      vdd      source
     XMCP1        pfet_01v8      40    0.5   4    x1       cascp    dn1      vdd      misc_p
     XMCP2        pfet_01v8      40    0.5   4    gp       cascp    dn2      vdd      misc_p
     XMFLP1       pfet_01v8_lvt  8     0.35  2    y1       floatp   x1       x1       float_p
@@ -62,8 +62,8 @@ set devices {
 # Capacitors and resistors
 # A capacitor lists its top plate first. Resistor bodies lie on the substrate.
 set passives {
-    XC1          cap_mim_m3_1       {w 20 l 20}   gp       miller_p   miller_c
-    XC2          cap_mim_m3_1       {w 20 l 20}   gn       miller_n   miller_c
+    XC1          cap_mim_m3_1       {w 19.7 l 19.7}   gp       miller_p   miller_c
+    XC2          cap_mim_m3_1       {w 19.7 l 19.7}   gn       miller_n   miller_c
     XR1          res_high_po_1p41   {l 20}        out      miller_p   miller_r
     XR2          res_high_po_1p41   {l 20}        out      miller_n   miller_r
     XRCP         res_high_po_0p35   {l 45}        cascp    cpx        bias_r

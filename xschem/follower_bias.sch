@@ -234,8 +234,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -2440 0 0 {name=MSRC_REF
-W=50
-L=4
+W=25
+L=2
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

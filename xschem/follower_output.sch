@@ -7,9 +7,9 @@ E {}
 T {Follower class-AB output stage} 60 -700 0 0 0.5 0.5 {}
 T {low density, saturated 0.1 V from the rail, about 45 uA idle} 620 -420 0 0 0.25 0.25 {layer=8}
 T {low density, saturated 0.1 V from the rail, about 45 uA idle} 620 -220 0 0 0.25 0.25 {layer=8}
-T {0.8 pF Miller, GBW about 15 MHz} 1080 -520 0 0 0.25 0.25 {layer=8}
+T {0.78 pF Miller; the drawn plates add about 40 fF in parallel; GBW about 14 MHz} 1080 -520 0 0 0.25 0.25 {layer=8}
 T {4.8 kOhm, above 1/gm of its output device, zero in the left half-plane} 1080 -400 0 0 0.25 0.25 {layer=8}
-T {0.8 pF Miller, GBW about 15 MHz} 1080 -220 0 0 0.25 0.25 {layer=8}
+T {0.78 pF Miller; the drawn plates add about 40 fF in parallel; GBW about 14 MHz} 1080 -220 0 0 0.25 0.25 {layer=8}
 T {4.8 kOhm, above 1/gm of its output device, zero in the left half-plane} 1080 -100 0 0 0.25 0.25 {layer=8}
 N 420 -430 420 -460 {lab=vdd}
 N 420 -400 560 -400 {lab=vdd}
@@ -63,13 +63,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=19.7 L=19.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -380 0 0 {name=R1
 L=20
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C2 model=cap_mim_m3_1 W=19.7 L=19.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -80 0 0 {name=R2
 L=20
 model=res_high_po_1p41

@@ -11,7 +11,7 @@ T {Floating current source} 440 -1240 0 0 0.4 0.4 {}
 T {Class-AB control} 1340 -1240 0 0 0.4 0.4 {}
 T {N cascodes} 440 -800 0 0 0.4 0.4 {}
 T {Summing mirror} 440 -560 0 0 0.4 0.4 {}
-T {40 uA, large area for offset, about 0.15 V Vds,sat} 720 -1620 0 0 0.25 0.25 {layer=8}
+T {40 uA, L = 2 um: half the fold-node capacitance of 200/4, about 0.15 V Vds,sat} 720 -1620 0 0 0.25 0.25 {layer=8}
 T {matches MSRC1} 1620 -1620 0 0 0.25 0.25 {layer=8}
 T {P cascode, about 0.1 V Vds,sat} 720 -1380 0 0 0.25 0.25 {layer=8}
 T {matches MCP1} 1620 -1380 0 0 0.25 0.25 {layer=8}
@@ -85,8 +85,8 @@ C {devices/opin.sym} 80 -1400 0 0 {name=p11 lab=gn}
 C {devices/iopin.sym} 80 -1370 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} 80 -1340 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=MSRC1
-W=200
-L=4
+W=100
+L=2
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -99,8 +99,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1600 0 0 {name=MSRC2
-W=200
-L=4
+W=100
+L=2
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
