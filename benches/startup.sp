@@ -50,6 +50,20 @@ if settled >= 1u
   let time_us = (settled - 1u)*1e6
   print time_us
 end
+
+* Time from the start of the ramp, for the record: the row reads 0 when the
+* output is already in the band as the ramp ends.
+let outside_all = error gt 0.01
+let last_any = vecmax(outside_all*index)
+if error[last] < 0.01
+  if last_any < last
+    let j = last_any
+    let above_all = error[j] - 0.01
+    let below_all = 0.01 - error[j + 1]
+    let from_start_us = (time[j] + (time[j + 1] - time[j])*above_all/(above_all + below_all))*1e6
+    print from_start_us
+  end
+end
 .endc
 
 .end

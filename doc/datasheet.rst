@@ -51,10 +51,13 @@ source with 10 MOhm and 0.5 pF across it. The corners are tt (1.8 V,
 Performance
 -----------
 
-The figures come from ``signoff run signoff/follower.toml`` on the
-schematic netlists with estimated wire loads, on the revision that carries
-this page. Nothing has been drawn or extracted yet. Offset is the sigma of
-30 mismatch samples at tt, and noise and quiescent current are at tt only.
+The figures at the five corners come from ``signoff run
+signoff/follower.toml``, which runs every row on the netlist that Magic
+extracts from the drawn ``follower_amp`` core (see Layout below). The last
+column is the worst corner of ``signoff sim signoff/follower.toml ...
+--schematic`` on the leaf netlists without wire loads. Both runs are of the
+revision that carries this page. Offset is the sigma of 30 mismatch samples
+at tt, and noise and quiescent current are at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -66,102 +69,135 @@ this page. Nothing has been drawn or extracted yet. Offset is the sigma of
      - ff_hot
      - sf_hot
      - fs_hot
+     - schematic, worst
    * - smallest GBW over the range (MHz)
      - at least 8
-     - 13.8
-     - 14.8
-     - 11.4
-     - 10.1
-     - 8.3
+     - 13.39
+     - 14.41
+     - 11.12
+     - 9.88
+     - 8.17
+     - 8.67 (fs_hot)
    * - GBW spread over the range
      - at most 1.3
-     - 1.27
+     - 1.28
      - 1.15
-     - 1.56
+     - 1.58
      - 1.40
-     - 1.62
+     - 1.64
+     - 1.60 (fs_hot)
    * - smallest phase margin (deg)
      - at least 55
-     - 62.3
-     - 60.9
-     - 58.7
-     - 67.6
-     - 71.3
+     - 62.8
+     - 59.7
+     - 61.5
+     - 67.1
+     - 74.7
+     - 62.0 (ff_hot)
    * - smallest gain margin (dB)
      - at least 10
-     - 10.9
-     - 11.1
-     - 10.2
-     - 12.2
-     - 12.4
+     - 10.56
+     - 10.50
+     - 10.17
+     - 11.61
+     - 11.86
+     - 10.99 (ff_hot)
    * - supply rejection at 500 kHz (dB)
      - at least 20
-     - 35.8
-     - 34.1
-     - 35.9
-     - 33.7
-     - 33.0
+     - 35.7
+     - 34.0
+     - 36.0
+     - 33.6
+     - 33.4
+     - 33.7 (fs_hot)
    * - supply rejection at 10 kHz (dB)
      - at least 50 (stretch)
      - 68.4
      - 66.6
-     - 46.2
+     - 46.9
      - 66.1
-     - 40.0
+     - 40.9
+     - 40.5 (fs_hot)
    * - 0.3 V to 1.3 V step, settled to 1 mV (ns)
      - at most 500
-     - 88
      - 95
-     - 107
-     - 100
-     - 150
+     - 96
+     - 90
+     - 101
+     - 137
+     - 131 (fs_hot)
    * - largest error while following a ramp (mV)
      - at most 5
      - 0.67
-     - 0.50
-     - 4.2
-     - 1.1
-     - 6.9
-   * - start-up after a 10 us supply ramp (us)
+     - 0.51
+     - 3.73
+     - 1.10
+     - 6.07
+     - 6.42 (fs_hot)
+   * - start-up after a 1 us supply ramp (us)
      - at most 5
      - 0
      - 0
      - 0
      - 0
      - 0
+     - 0 (tt)
+   * - smallest loop gain at 1 kHz (dB)
+     - at least 50 (stretch, own)
+     - 66.6
+     - 80.7
+     - 28.9
+     - 57.8
+     - 22.8
+     - 22.6 (fs_hot)
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter at tt
      - Limit
-     - Value
+     - Extracted
+     - Schematic
    * - offset sigma at 0.2 V, mid-rail and VDD-0.2 V (mV)
      - at most 4
-     - 2.35, 1.87, 1.31
+     - 3.00, 2.67, 2.24
+     - 2.61, 2.24, 1.74
    * - supply current at mid-rail, reference included (uA)
      - at most 500
+     - 227
      - 227
    * - output noise, 1 kHz to 10 MHz (uV rms)
      - at most 200 (stretch)
      - 160
+     - 159
+
+Over 200 fixed-seed mismatch samples at tt (``make offset-mc``) the
+extracted core's offset sigma is 2.64, 2.38 and 1.93 mV, and the worst
+sample is 8.3 mV.
 
 The output noise is from ``.noise`` with the 10 kOhm source resistor made
-noiseless. With it noisy the output noise rises by 40.7 uV rms in
-quadrature, as 4kTR over that band predicts.
+noiseless. With it noisy the output noise rises by 40.8 uV rms in
+quadrature, as 4kTR over that band predicts (40.7 uV).
+
+The start-up row reads 0 us at every corner, because the output is within
+10 mV of the input as the 1 us ramp ends. The bench also prints the time
+from the start of the ramp: 0.75 us at tt and 0.84 us at ss_cold
+(``signoff sim signoff/follower.toml startup``).
 
 The GBW spread at ff_hot, sf_hot and fs_hot and the ramp error at fs_hot
-miss their limits and are listed in ``signoff/pending``.
+miss their limits and are listed in ``signoff/pending``. The gain margin
+at ff_hot and the GBW at fs_hot are met with thin margins (0.17 dB and
+2%).
 
 .. figure:: loop_vs_input.png
 
    Unity-gain frequency and phase margin of the loop gain against the input
-   level, at the five corners.
+   level, at the five corners, on the extracted core.
 
 .. figure:: step_tt.png
 
    Response to a 0.3 V to 1.3 V step at tt, and its error against the final
-   value with the 1 mV band.
+   value with the 1 mV band, on the extracted core.
 
 Both plots are written by ``make plots`` (``doc/plots.py``) from the runs of
 the last sign-off.
@@ -186,3 +222,21 @@ it into the tail, switch, cascode, source and class-AB bias lines. The
 cascode gates sit 0.2 V (P side) and 0.15 V (N side) beyond a replica's
 gate voltage, set by poly resistors, to keep the summing sources and
 mirror just saturated.
+
+Layout
+------
+
+``layout/follower_amp.tcl`` draws the whole core in Magic from the kit's
+device generators and wires it itself. The input pairs are common-centroid
+with dummies, the nfet pair in a p-well inside deep n-well. Each 1:3 mirror
+has its small device between two halves of the large one, and the summing
+sources and the summing mirror are interdigitated. C1 and C2 sit side by
+side, away from the input and bias lines. The core is
+119.6 x 106.8 um (12,777 um2). ``signoff run signoff/follower_core.toml``
+checks its DRC, LVS and extraction, and its supply current (287 uA at
+ff_hot) and offset (1.75 mV at ff_hot) as a follower.
+
+.. figure:: layout.png
+
+   The drawn ``follower_amp`` core.
+

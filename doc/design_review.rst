@@ -91,8 +91,13 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
      - The planted fault wires the P switch's gate to tailp.
      - ``[[fault]]`` of ``signoff/follower.toml`` (patch
        ``tests/faults/switch_gate_tailp.patch``), which must fail
-       ``spec:gbw_spread``. On the schematic at tt the spread goes from
-       1.27 to 1.80 (loop bench, ``signoff sim``).
+       ``spec:gbw_spread``. The patch changes the schematic and the layout
+       script alike. In ``signoff run signoff/follower.toml`` on the
+       extracted core the spread with the fault is 1.82 at tt and 1.60 at
+       ss_cold, against 1.28 and 1.15 without it. Open: the row already
+       fails at three corners without the fault, so signoff cannot count
+       the catch (``follower:faults:switch_gate_tailp`` in the pending
+       list).
    * - R10
      - The 10 kOhm source adds about 41 uV rms to the output noise.
      - low
@@ -118,8 +123,8 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
        gain at mid-rail to 76.9 dB, but the GBW at the top of the range fell
        below 8 MHz, so no attempt was kept.
      - ``loop`` bench prints ``gain_min_db`` (stretch row ``gain_min``);
-       ``make op-table``. Open: 22.3 dB at the 0.1 V end at fs_hot
-       (``loop_gain_min`` and ``follower:spec:gbw_spread`` in the pending
+       ``make op-table``. Open: 22.8 dB at the 0.1 V end at fs_hot on the
+       extracted core (``loop_gain_min`` and ``follower:spec:gbw_spread`` in the pending
        list).
    * - L2
      - At a 0.1 V input at fs_hot the loop gain is 22 dB, the GBW 8.3 MHz
@@ -128,8 +133,8 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
      - Fold nodes from replicas, class-AB idle current within a factor of
        two. Tried in attempts 4 and 6, not kept.
      - ``follow`` and ``loop`` at fs_hot and ff_hot, and ``make crossings``
-       at ff with 1.62 V and 105 C. Open: 6.9 mV at fs_hot and 6.59 mV at
-       that crossing (``follower:spec:follow`` and
+       at ff with 1.62 V and 105 C. Open: 6.07 mV at fs_hot and 5.97 mV at
+       that crossing, on the extracted core (``follower:spec:follow`` and
        ``crossing_ff_hot_low_supply`` in the pending list).
    * - L3
      - The gain margin at ff_hot is 10.2 dB against a limit of 10, and
@@ -138,8 +143,13 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
      - Compensation for 12 dB and 60 degrees on the schematic. R1 and R2
        were swept from 2.9 to 6.7 kOhm, and the gain margin peaks at the
        present 4.8 kOhm.
-     - ``loop`` at every corner and at the crossings. Open: the crossing at
-       ss, -40 C with res and cap low gives 44.4 degrees and 7.97 dB
+     - ``loop`` at every corner and at the crossings. The first drawn core
+       gave 9.91 dB at ff_hot extracted. With the summing sources at 100/2
+       and C1 and C2 at 19.7 um (extraction attempt 4 of the design
+       failures document) the row is met on the extracted core: 10.17 dB at
+       ff_hot, 10.56 dB at tt (10.99 and 11.92 dB on the schematic), short
+       of the 12 dB target. Open: the crossing at ss, -40 C with res and
+       cap low gives 44.9 degrees and 8.38 dB extracted
        (``crossing_ss_cold_rc_low`` in the pending list).
    * - L4
      - The spread at tt is 1.27, with the plateaus above the both-pairs
@@ -158,7 +168,10 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
        only. The tail-latch check keeps its 10 us ramp in ``tails``.
      - ``startup`` at every corner (row ``startup``); ``tails`` at every
        corner in ``signoff/follower_schematic.toml`` (row
-       ``startup_tails``).
+       ``startup_tails``). The row still reads 0 us at every corner on the
+       extracted core, because the output is within 10 mV as the 1 us ramp
+       ends. The bench also prints the time from the start of the ramp:
+       0.75 us at tt and 0.84 us at ss_cold (``signoff sim``).
    * - L6
      - The handover, start-up tail and output-zero benches probe devices by
        instance name, which extraction renumbers.
@@ -185,7 +198,8 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
        figures within 2% of the first circuit. Not kept, so RCP and RCN
        still set the fold nodes.
      - Operating-point table at 105 C (``make op-table``): MSRC1 at
-       -53 mV and MCP1 at -185 mV of saturation margin at fs_hot. Open.
+       -32 mV and MCP1 at -160 mV of saturation margin at mid-rail at fs_hot
+       (summing sources at 100/2). Open.
    * - V2
      - An O1 dense enough for 0.35 V at fs_hot cannot saturate 0.1 V from
        the rail, and R1's zero moves to the right half-plane.
@@ -203,7 +217,8 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
        L = 1 um and 0.8 pF capacitors the phase margin at ff_hot was 42
        degrees (attempt 7), and with 1.15 pF it was 58.8 degrees.
      - ``loop`` at ff_hot at both range ends, schematic and extracted.
-       Not kept with O1, see V2.
+       Not kept with O1, see V2. With the kept O1 the phase margin at
+       ff_hot is 61.5 degrees extracted and 62.0 on the schematic.
    * - V4
      - The floating P device (8/0.35) and its replica run at very
        different Vds, so the idle current follows the P corner.

@@ -119,13 +119,17 @@ def main(argv=None):
         settings = ", ".join(f"{key} {value}" for key, value in corner.items() if key != "name")
         record.append(f"# {corner['name']}: {settings}")
     record.append("# Rows limited to tt elsewhere are judged here too. Mismatch rows are left out.")
+    record.append("# 'Configured netlists' in signoff's last line means the netlists that the")
+    record.append("# configuration names: the extracted layout where it gives one.")
 
     missing = []
     try:
         for config in CONFIGS:
             benches, lines = run_config(config, arguments.jobs, arguments.signoff)
             record += ["", f"## {config}"]
-            record += [line for line in lines if not line.startswith("Not a sign-off")]
+            # signoff names the netlists it simulated (extracted or schematic)
+            # in its last line, after the runs' folder is cut off.
+            record += [line.split("; runs in")[0] if line.startswith("Not a sign-off") else line for line in lines]
             missing += missing_runs(benches, lines)
         if not any(run.startswith("op_table ") for run in missing):
             record += op_tables()

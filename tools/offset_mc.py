@@ -35,7 +35,10 @@ def run_samples(samples, jobs, signoff):
 
     # Judge the runs by their figures, read below, and not by the status:
     # signoff also exits 1 when a sigma row is missed.
-    return [line for line in lines if line.startswith("row ")]
+    # signoff's last line names the netlists simulated (extracted or
+    # schematic); the runs' folder is cut off it.
+    return [line.split("; runs in")[0] if line.startswith("Not a sign-off") else line
+            for line in lines if line.startswith(("row ", "Not a sign-off"))]
 
 
 def read_samples(samples):

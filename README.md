@@ -21,29 +21,55 @@ nulling resistors.
 
 ## Results
 
-Worst figure over the corners tt, ss_cold, ff_hot, sf_hot and fs_hot, from
-`signoff run signoff/follower.toml` on the schematic netlists of this
-revision (no layout is drawn yet). `doc/datasheet.rst` gives every corner.
+Worst figure over the corners tt, ss_cold, ff_hot, sf_hot and fs_hot. The
+extracted column is from `signoff run signoff/follower.toml`, which runs
+every row on the netlist that Magic extracts from the drawn `follower_amp`
+core. The schematic column is from `signoff sim signoff/follower.toml ...
+--schematic` on the leaf netlists, without wire loads. Both runs are of this
+revision. `doc/datasheet.rst` gives every corner.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
-| gain-bandwidth | at least 8 MHz | 8.3 MHz | fs_hot | met |
-| phase margin | at least 55 deg | 58.7 deg | ff_hot | met |
-| gain-bandwidth spread | at most 1.3 | 1.62 | fs_hot | open (1.27 at tt) |
-| gain margin | at least 10 dB | 10.2 dB | ff_hot | met |
-| supply rejection, 500 kHz | at least 20 dB | 33.0 dB | fs_hot | met |
-| offset sigma, 0.2 V / mid / VDD-0.2 V | at most 4 mV | 2.35 / 1.87 / 1.31 mV | tt | met |
-| settling, 0.3 V to 1.3 V to 1 mV | at most 500 ns | 150 ns | fs_hot | met |
-| quiescent current | at most 500 uA | 227 uA | tt | met |
-| following a ramp, typical | at most 5 mV | 0.67 mV | tt | met |
-| following a ramp | at most 5 mV | 6.9 mV | fs_hot | open |
-| start-up | at most 5 us | 0 us | all | met |
-| supply rejection, 10 kHz (stretch) | at least 50 dB | 40.0 dB | fs_hot | missed |
-| output noise, 1 kHz to 10 MHz (stretch) | at most 200 uV | 160 uV | tt | met |
+| gain-bandwidth | at least 8 MHz | 8.17 MHz, fs_hot | 8.67 MHz, fs_hot | met |
+| phase margin | at least 55 deg | 59.7 deg, ss_cold | 62.0 deg, ff_hot | met |
+| gain-bandwidth spread | at most 1.3 | 1.64, fs_hot | 1.60, fs_hot | open (1.28 at tt) |
+| gain margin | at least 10 dB | 10.2 dB, ff_hot | 11.0 dB, ff_hot | met |
+| supply rejection, 500 kHz | at least 20 dB | 33.4 dB, fs_hot | 33.7 dB, fs_hot | met |
+| offset sigma, 0.2 V / mid / VDD-0.2 V, 30 samples | at most 4 mV | 3.00 / 2.67 / 2.24 mV, tt | 2.61 / 2.24 / 1.74 mV, tt | met |
+| settling, 0.3 V to 1.3 V to 1 mV | at most 500 ns | 137 ns, fs_hot | 131 ns, fs_hot | met |
+| quiescent current | at most 500 uA | 227 uA, tt | 227 uA, tt | met |
+| following a ramp, typical | at most 5 mV | 0.67 mV, tt | 0.65 mV, tt | met |
+| following a ramp | at most 5 mV | 6.07 mV, fs_hot | 6.42 mV, fs_hot | open |
+| start-up after a 1 us supply ramp | at most 5 us | 0 us, all | 0 us, all | met |
+| supply rejection, 10 kHz (stretch) | at least 50 dB | 40.9 dB, fs_hot | 40.5 dB, fs_hot | missed |
+| output noise, 1 kHz to 10 MHz (stretch) | at most 200 uV | 160 uV, tt | 159 uV, tt | met |
 | model against transistors | at most 15% | | | not built |
 
-Open rows and parts not built yet (the error-budget model, the layout and the
-planted faults) are listed in `signoff/pending`.
+Rows of the project's own:
+
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| smallest loop gain at 1 kHz (stretch) | at least 50 dB | 22.8 dB, fs_hot | extracted | missed |
+| source resistor noise against 4kTR | 39.9 to 41.5 uV | 40.8 uV, tt | extracted | met |
+| hand-over ring gain | at most 0.1 | 0.015, ss_cold | schematic | met |
+| hand-over hysteresis | at most 1 mV | 0 mV | schematic | met |
+| hand-over overlap, 5 mV grid | at least 80 mV | 80 mV, ss_cold | schematic | met |
+| largest tail current | at most 52.8 uA | 45.5 uA, ff_hot | schematic | met |
+| tail currents after a 10 us supply ramp | at most 5% | 0.002%, ff_hot | schematic | met |
+| output stage zero, real part ratio | at least 0 | 0.60, ss_cold | schematic | met |
+| core supply current | at most 500 uA | 287 uA, ff_hot | extracted | met |
+| core offset, mid-rail | at most 5 mV | 1.75 mV, ff_hot | extracted | met |
+| core area | at most 20,000 um2 | 12,777 um2 | layout | met |
+
+The start-up row reads 0 us because the output is within 10 mV as the 1 us
+ramp ends; it settles 0.75 us after the start of the ramp at tt. Over 200
+mismatch samples at tt the offset sigma is 2.64, 2.38 and 1.93 mV
+(`runs/offset_mc.txt`). The gain margin and the GBW hold on the extracted
+core with thin margins. Open rows, the planted fault that a failing row
+hides, and the parts not built yet (the error-budget model and its fault)
+are listed in `signoff/pending`.
+
+![follower_amp layout](doc/layout.png)
 
 ## Commands
 
@@ -56,7 +82,9 @@ configuration in `signoff/`:
 
     make test
 
-`make plots` redraws the datasheet plots from the last sign-off runs.
+`make layout` draws the core into `build/layout/follower_amp.gds` (every
+build does), and `make layout-png` redraws `doc/layout.png`. `make plots`
+redraws the datasheet plots from the last sign-off runs.
 
 These runs are outside CI:
 
@@ -70,7 +98,8 @@ These runs are outside CI:
 
 ## Tools
 
-The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3
+The project needs ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK
+under `$PDK_ROOT`, Python 3
 with numpy, pytest and matplotlib, and the sign-off command `signoff`. The
 last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in
@@ -81,10 +110,11 @@ SIGNOFF OPEN means that everything that failed is listed in
 | Path | Contents |
 |---|---|
 | `xschem/` | the four leaf cells as xschem schematics |
-| `spice/` | `follower_amp` with estimated wire loads, and `follower` |
+| `spice/` | `follower_amp` from the four leaves, and `follower` |
+| `layout/` | the Magic script that draws `follower_amp`, its make rules and the plot of the layout |
 | `benches/` | one ngspice deck for each bench |
 | `measure/` | settling and loop-gain measurement code used by the benches |
-| `signoff/` | the sign-off configurations (`follower_schematic.toml` holds the benches that probe devices), the locked rows and the pending list |
+| `signoff/` | the sign-off configurations (`follower.toml` on the extracted core, `follower_schematic.toml` with the benches that probe devices, `follower_core.toml` with DRC, LVS, extraction and area), the locked rows and the pending list |
 | `tools/` | the crossing-corner and offset Monte Carlo runs |
-| `tests/` | tests of the measurement code, with their cases |
+| `tests/` | tests of the measurement code, with their cases, and the planted faults |
 | `doc/` | datasheet, design review, design failures and plots |
