@@ -286,19 +286,11 @@ proc read_tables {} {
     }
 }
 
-proc members {group} {
-    global device
+# Names in a group, from the device table or, with "passive", the passives
+proc members {group {table device}} {
+    upvar #0 $table rows
     set list {}
-    dict for {name row} $device {
-        if {[dict get $row group] eq $group} {lappend list $name}
-    }
-    return $list
-}
-
-proc passive_members {group} {
-    global passive
-    set list {}
-    dict for {name row} $passive {
+    dict for {name row} $rows {
         if {[dict get $row group] eq $group} {lappend list $name}
     }
     return $list
@@ -542,7 +534,7 @@ proc plan_island {entry} {
         }
         res {
             foreach ref $refs {
-                foreach name [passive_members $ref] {
+                foreach name [members $ref passive] {
                     lassign [plan_resistor $name $cursor] item item_exits width
                     lappend items $item
                     lappend exits {*}$item_exits
@@ -552,7 +544,7 @@ proc plan_island {entry} {
         }
         cap {
             foreach ref $refs {
-                foreach name [passive_members $ref] {
+                foreach name [members $ref passive] {
                     lassign [plan_capacitor $name $cursor] item item_exits width
                     lappend items $item
                     lappend exits {*}$item_exits
