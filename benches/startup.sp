@@ -51,8 +51,8 @@ if settled >= 1u
   print time_us
 end
 
-* Time from the start of the ramp, for the record: the row reads 0 when the
-* output is already in the band as the ramp ends.
+* Print the time from the start of the ramp too, because the row reads 0
+* when the output is already in the band as the ramp ends.
 let outside_all = error gt 0.01
 let last_any = vecmax(outside_all*index)
 if error[last] < 0.01

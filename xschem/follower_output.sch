@@ -7,9 +7,9 @@ E {}
 T {Follower class-AB output stage} 60 -700 0 0 0.5 0.5 {}
 T {low density, saturated 0.1 V from the rail, about 45 uA idle} 620 -420 0 0 0.25 0.25 {layer=8}
 T {low density, saturated 0.1 V from the rail, about 45 uA idle} 620 -220 0 0 0.25 0.25 {layer=8}
-T {0.78 pF Miller; the drawn plates add about 40 fF in parallel; GBW about 14 MHz} 1080 -520 0 0 0.25 0.25 {layer=8}
+T {0.78 pF Miller, plus about 40 fF from the drawn plates, GBW about 14 MHz} 1080 -520 0 0 0.25 0.25 {layer=8}
 T {4.8 kOhm, above 1/gm of its output device, zero in the left half-plane} 1080 -400 0 0 0.25 0.25 {layer=8}
-T {0.78 pF Miller; the drawn plates add about 40 fF in parallel; GBW about 14 MHz} 1080 -220 0 0 0.25 0.25 {layer=8}
+T {0.78 pF Miller, plus about 40 fF from the drawn plates, GBW about 14 MHz} 1080 -220 0 0 0.25 0.25 {layer=8}
 T {4.8 kOhm, above 1/gm of its output device, zero in the left half-plane} 1080 -100 0 0 0.25 0.25 {layer=8}
 N 420 -430 420 -460 {lab=vdd}
 N 420 -400 560 -400 {lab=vdd}

@@ -11,7 +11,7 @@ T {Floating current source} 440 -1240 0 0 0.4 0.4 {}
 T {Class-AB control} 1340 -1240 0 0 0.4 0.4 {}
 T {N cascodes} 440 -800 0 0 0.4 0.4 {}
 T {Summing mirror} 440 -560 0 0 0.4 0.4 {}
-T {40 uA, L = 2 um: half the fold-node capacitance of 200/4, about 0.15 V Vds,sat} 720 -1620 0 0 0.25 0.25 {layer=8}
+T {40 uA at L = 2 um for half the fold-node capacitance of 200/4, about 0.15 V Vds,sat} 720 -1620 0 0 0.25 0.25 {layer=8}
 T {matches MSRC1} 1620 -1620 0 0 0.25 0.25 {layer=8}
 T {P cascode, about 0.1 V Vds,sat} 720 -1380 0 0 0.25 0.25 {layer=8}
 T {matches MCP1} 1620 -1380 0 0 0.25 0.25 {layer=8}

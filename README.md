@@ -62,7 +62,7 @@ Rows of the project's own:
 | core area | at most 20,000 um2 | 12,777 um2 | layout | met |
 
 The start-up row reads 0 us because the output is within 10 mV as the 1 us
-ramp ends; it settles 0.75 us after the start of the ramp at tt. Over 200
+ramp ends. At tt it settles 0.75 us after the start of the ramp. Over 200
 mismatch samples at tt the offset sigma is 2.64, 2.38 and 1.93 mV
 (`runs/offset_mc.txt`). The gain margin and the GBW hold on the extracted
 core with thin margins. Open rows, the planted fault that a failing row
