@@ -2,7 +2,7 @@
 
 SIGNOFF_JOBS ?= 3
 
-.PHONY: op-table crossings offset-mc
+.PHONY: op-table crossings offset-mc model-report
 
 # Operating-point table of the signal path at every corner, on the schematic
 op-table: all
@@ -17,3 +17,13 @@ crossings: all
 # Offset over 200 fixed-seed mismatch samples at tt
 offset-mc: all
 	@$(PYTHON) -m tools.offset_mc --samples 200 -j $(SIGNOFF_JOBS) --signoff $(SIGNOFF)
+
+# Error budget of the model at every corner, kept in runs/
+model-report: all
+	@mkdir -p runs
+	@echo "model-report: model bench at every corner of signoff/follower.toml"
+	@$(SIGNOFF) sim signoff/follower.toml model -j $(SIGNOFF_JOBS) --out $(BUILD)/model_report < /dev/null
+	@{ echo "# make model-report: error budget of the model bench, extracted core"; \
+	  $(PYTHON) -m model.report $(BUILD)/model_report/spec/model; } > runs/model_budget.txt.new
+	@mv runs/model_budget.txt.new runs/model_budget.txt
+	@cat runs/model_budget.txt

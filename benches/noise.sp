@@ -29,6 +29,13 @@ set num_threads=1
 noise v(out) vsrc dec 20 1k 10meg
 set own_plot = $curplot
 
+* Write its density from the spectrum plot, created just before the
+* integrated one that noise leaves current.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.data onoise_spectrum
+
 * follower with a noisy source resistor
 alter rsrc noisy=1
 noise v(out) vsrc dec 20 1k 10meg

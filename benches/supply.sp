@@ -20,6 +20,11 @@ set num_threads=1
 save out
 ac dec 20 1k 100meg
 
+* ripple gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.data vm(out)
+
 * rejection at two ripple frequencies
 * Preset impossible values: a failed meas leaves the vector as it was.
 let gain_500k = -1

@@ -51,13 +51,24 @@ source with 10 MOhm and 0.5 pF across it. The corners are tt (1.8 V,
 Performance
 -----------
 
-The figures at the five corners come from ``signoff run
-signoff/follower.toml``, which runs every row on the netlist that Magic
-extracts from the drawn ``follower_amp`` core (see Layout below). The last
-column is the worst corner of ``signoff sim signoff/follower.toml ...
---schematic`` on the leaf netlists without wire loads. Both runs are of the
-revision that carries this page. Offset is the sigma of 30 mismatch samples
-at tt, and noise and quiescent current are at tt only.
+Each figure names its source:
+
+- Extracted figures come from ``signoff run signoff/follower.toml``, which
+  runs every row on the netlist that Magic extracts from the drawn
+  ``follower_amp`` core (see Layout below).
+- Schematic figures are the worst corner of ``signoff sim
+  signoff/follower.toml ... --schematic`` on the leaf netlists without wire
+  loads. They are kept from the run of the revision that landed the
+  layout, and the circuit has not changed since.
+- Model figures come from the error-budget model of the ``model`` bench,
+  run on block results of the extracted core at the same corner (see
+  Error-budget model below).
+
+The extracted and model figures below are from one run, ``signoff run
+signoff/follower.toml`` of 2026-12-25 on this revision (SIGNOFF OPEN: the
+GBW spread, the ramp error and one planted fault are open). Offset is the
+sigma of 30 mismatch samples at tt, and noise and quiescent current are at
+tt only.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +80,8 @@ at tt, and noise and quiescent current are at tt only.
      - ff_hot
      - sf_hot
      - fs_hot
-     - schematic, worst
+     - Source
+     - Schematic, worst
    * - smallest GBW over the range (MHz)
      - at least 8
      - 13.39
@@ -77,6 +89,7 @@ at tt, and noise and quiescent current are at tt only.
      - 11.12
      - 9.88
      - 8.17
+     - extracted
      - 8.67 (fs_hot)
    * - GBW spread over the range
      - at most 1.3
@@ -85,6 +98,7 @@ at tt, and noise and quiescent current are at tt only.
      - 1.58
      - 1.40
      - 1.64
+     - extracted
      - 1.60 (fs_hot)
    * - smallest phase margin (deg)
      - at least 55
@@ -93,6 +107,7 @@ at tt, and noise and quiescent current are at tt only.
      - 61.5
      - 67.1
      - 74.7
+     - extracted
      - 62.0 (ff_hot)
    * - smallest gain margin (dB)
      - at least 10
@@ -101,6 +116,7 @@ at tt, and noise and quiescent current are at tt only.
      - 10.17
      - 11.61
      - 11.86
+     - extracted
      - 10.99 (ff_hot)
    * - supply rejection at 500 kHz (dB)
      - at least 20
@@ -109,6 +125,7 @@ at tt, and noise and quiescent current are at tt only.
      - 36.0
      - 33.6
      - 33.4
+     - extracted
      - 33.7 (fs_hot)
    * - supply rejection at 10 kHz (dB)
      - at least 50 (stretch)
@@ -117,6 +134,7 @@ at tt, and noise and quiescent current are at tt only.
      - 46.9
      - 66.1
      - 40.9
+     - extracted
      - 40.5 (fs_hot)
    * - 0.3 V to 1.3 V step, settled to 1 mV (ns)
      - at most 500
@@ -125,7 +143,17 @@ at tt, and noise and quiescent current are at tt only.
      - 90
      - 101
      - 137
+     - extracted
      - 131 (fs_hot)
+   * - model's settling time against the transistors' (%)
+     - at most 15
+     - 11.6
+     - 6.7
+     - 10.4
+     - 0.2
+     - 8.3
+     - model and extracted
+     - not run
    * - largest error while following a ramp (mV)
      - at most 5
      - 0.67
@@ -133,6 +161,7 @@ at tt, and noise and quiescent current are at tt only.
      - 3.73
      - 1.10
      - 6.07
+     - extracted
      - 6.42 (fs_hot)
    * - start-up after a 1 us supply ramp (us)
      - at most 5
@@ -141,6 +170,7 @@ at tt, and noise and quiescent current are at tt only.
      - 0
      - 0
      - 0
+     - extracted
      - 0 (tt)
    * - smallest loop gain at 1 kHz (dB)
      - at least 50 (stretch, own)
@@ -149,6 +179,7 @@ at tt, and noise and quiescent current are at tt only.
      - 28.9
      - 57.8
      - 22.8
+     - extracted
      - 22.6 (fs_hot)
 
 .. list-table::
@@ -166,10 +197,18 @@ at tt, and noise and quiescent current are at tt only.
      - at most 500
      - 227
      - 227
+   * - largest error while following a ramp, typical row (mV)
+     - at most 5
+     - 0.67
+     - 0.65
    * - output noise, 1 kHz to 10 MHz (uV rms)
      - at most 200 (stretch)
      - 160
      - 159
+   * - noise of the 10 kOhm source resistor at the output (uV rms)
+     - 39.9 to 41.5 (own)
+     - 40.8
+     - not run
 
 Over 200 fixed-seed mismatch samples at tt (``make offset-mc``) the
 extracted core's offset sigma is 2.64, 2.38 and 1.93 mV, and the worst
@@ -194,13 +233,142 @@ at ff_hot and the GBW at fs_hot are met with thin margins (0.17 dB and
    Unity-gain frequency and phase margin of the loop gain against the input
    level, at the five corners, on the extracted core.
 
-.. figure:: step_tt.png
+.. figure:: step.png
 
-   Response to a 0.3 V to 1.3 V step at tt, and its error against the final
-   value with the 1 mV band, on the extracted core.
+   Response to a 0.3 V to 1.3 V step at the five corners, and its error
+   against the final value with the 1 mV band, on the extracted core.
 
-Both plots are written by ``make plots`` (``doc/plots.py``) from the runs of
-the last sign-off.
+.. figure:: psrr.png
+
+   Rejection of VDD ripple against frequency, mid-rail input, at the five
+   corners, on the extracted core.
+
+.. figure:: noise.png
+
+   Output noise density at tt, mid-rail input, on the extracted core, with
+   the source resistor noiseless.
+
+``make plots`` (``doc/plots.py``) draws these plots and the model plot below
+from the runs of the last ``signoff run signoff/follower.toml``.
+
+Error-budget model
+------------------
+
+``model/follower.py`` holds the follower's error budget as equations, and
+``model/bench.py`` is the ``model`` bench that feeds it. The bench runs
+block decks on the extracted core at the corner under test, in the same
+sign-off run, then the project's step, supply and noise benches, and
+prints the model's settling time against the transistors'.
+
+Block results that the model reads:
+
+- ``benches/model/loop.sp`` gives the loop gain at 0.1 V, 0.3 V, 1.3 V,
+  mid-rail and VDD-0.1 V.
+- ``benches/model/transfer.sp`` gives the closed-loop transfer from rail to
+  rail, for the swing and the systematic offset.
+- ``benches/model/slew.sp`` holds the output-stage gates and the output of
+  two open-loop copies of the core, with the input 0.3 V above or below
+  the output. The currents into the held gates are the slew currents
+  against the output level, and their 1 MHz part gives the Miller
+  capacitance.
+- ``benches/model/charge.sp`` gives the current that the held pairs take as
+  the input steps, which holds the charge moved off the tail nodes.
+- ``benches/supply.sp`` and ``benches/noise.sp`` give the supply rejection
+  and the ``.noise`` density.
+
+The step is integrated with a time step of 0.05 ns:
+
+.. math::
+
+   \frac{dx}{dt} = \min\left(\max\left(\omega_i\,(v_{in} - v_{out}),
+   \; -\frac{I_{fall}(v_{out})}{C(v_{out})}\right),
+   \; \frac{I_{rise}(v_{out}) + I_{tail}(t)}{C(v_{out})}\right)
+
+   v_{out} = H(s)\,x
+
+``x`` is the output-referred Miller integrator. Its unity-gain frequency
+``wi`` is read from the loop gain at 1.3 V at a tenth of the crossing.
+``H`` is the rest of the measured loop gain at 1.3 V, ``L s / wi``, fitted
+up to twice the crossing with four zeros and five poles, so the low-
+frequency doublet and the finite gain at fs_hot and ff_hot are kept. The
+slew currents and the Miller capacitance are integrated against the output
+level, because the step slews at one rate below the P pair's hand-over and
+at another above it. The tail charge raises only the rising limit, since it
+flows through the steered half of the pair.
+
+The budget at every corner (``make model-report``, kept in
+``runs/model_budget.txt``) gives the offset, the gain error at the loop
+levels, the supply rejection at 10 kHz and 500 kHz, the slew rates and slew
+time, the swing and the noise. From the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+   * - settling, model (ns)
+     - 84.1
+     - 89.9
+     - 99.2
+     - 101.2
+     - 126.1
+   * - settling, transistors (ns)
+     - 95.1
+     - 96.4
+     - 89.8
+     - 101.4
+     - 137.5
+   * - Miller integrator at 1.3 V (MHz)
+     - 17.5
+     - 17.5
+     - 15.3
+     - 12.5
+     - 11.6
+   * - slew rate up, mid-rail (V/us)
+     - 10.7
+     - 11.6
+     - 13.2
+     - 9.3
+     - 9.4
+   * - slew time, 0.3 V to 1.3 V (ns)
+     - 83
+     - 85
+     - 76
+     - 83
+     - 104
+   * - gain error at 1.3 V (mV)
+     - 0.08
+     - 0.08
+     - 2.69
+     - 0.12
+     - 6.58
+   * - output within 1 mV of the input, DC (V)
+     - 0.01 to 1.80
+     - 0.00 to 1.62
+     - 0.06 to 1.97
+     - 0.01 to 1.62
+     - 0.07 to 1.56
+   * - output noise, 1 kHz to 10 MHz (uV rms)
+     - 160
+     - 123
+     - 187
+     - 183
+     - 198
+
+The model's noise integrates the same ``.noise`` density as the noise row,
+and agrees with the bench's figure at tt to 0.02 uV. The model is low at
+tt and ss_cold because it rises 0.12 V in the first 10 ns after the step,
+where the transistors rise 0.25 V. The attempts that led to this model are
+in the design failures document.
+
+.. figure:: model_step.png
+
+   The model's step against the transistors' at the five corners, and their
+   difference, on the extracted core.
 
 Hand-over of the input pairs
 ----------------------------

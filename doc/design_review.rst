@@ -83,8 +83,19 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
      - A settling model with one slew rate and mid-rail loop figures is 16
        to 23% high.
      - high
-     - The model integrates the slew current against the output level.
-     - Not built yet (``model`` in the pending list).
+     - The model integrates the slew current and the Miller capacitance
+       against the output level from block runs, and takes its loop from
+       the loop gain at 1.3 V (the Miller integrator and a fitted stage
+       after it).
+     - ``model`` bench at all five corners, row ``model_settling``, and
+       the unit test of a hand-computed ramp with two slew rates
+       (``tests/test_model.py``). Met in ``signoff run
+       signoff/follower.toml`` on the extracted core: 11.6% at tt, 6.7%
+       at ss_cold, 10.4% at ff_hot, 0.2% at sf_hot and 8.3% at fs_hot. On
+       the same block results a model with one slew rate and the mid-rail
+       pole pair is 37% high at tt, 24% at ss_cold, 25% at ff_hot and 48%
+       at sf_hot, and 1% low at fs_hot (row "settling, one slew rate and
+       mid-rail loop" of ``make model-report``).
    * - R9
      - A planted 1:1 mirror moves the spread only to about 1.3.
      - high

@@ -108,8 +108,8 @@ spread rose to 1.54 at tt and 1.83 at ff_hot. Not kept.
 
 Attempt 5 widened O1 to 160/1 (replica 40/1) to saturate it at the top.
 The top GBW at fs_hot only moved to 7.0 MHz and the mid-rail loop gain
-there fell back to 68.8 dB, because |Vgs(O1)| at idle fell to 0.25 V. Not
-kept.
+there fell back to 68.8 dB, because the gate-source voltage of O1 at idle
+fell to 0.25 V. Not kept.
 
 Attempt 6 went back to the first O1 (120/0.5) and kept the summing stack,
 the replica bias, the larger capacitors and tails. The fs_hot loop gain at
@@ -190,3 +190,53 @@ offset rows (sigma of 30 samples at tt) rose from 2.57, 2.15 and 1.49 mV to
 3.00, 2.67 and 2.24 mV, against 4 mV allowed, because the shorter sources
 match less well. Both margins are thin. The next step is the summing stage
 of the headroom section above, which also lifts the first-stage gain.
+
+Error-budget model of the step
+------------------------------
+
+The model bench (``signoff sim signoff/follower.toml model``) compares the
+model's settling time for the 0.3 V to 1.3 V step with the transistor step
+on the extracted core; the locked row allows 15% at every corner.
+
+Attempt 1 took the loop as a pole pair fitted to the unity-gain frequency
+and phase margin at 1.3 V, integrated the slew current against the output
+level, and added the current that the input step draws off the tail nodes
+(the ``charge`` block, held output) to the integrator's rate throughout.
+The error was 8.6% at tt, 4.2% at ss_cold, 9.6% at ff_hot, 0.5% at fs_hot
+and 27.9% at sf_hot. The held pairs' current decays for about 100 ns after
+the step as the tails settle, and adding that to the rate after slewing
+has ended held the model's output about 1 mV above the input until
+130 ns. In the closed loop the pair is balanced by then, and the tail
+current flows in both halves.
+
+Attempt 2 added the tail charge to the rising slew limit only, so it acts
+while the pair is steered and not once the loop is linear. The error
+became 2.1% at tt, 0.5% at ss_cold, -11.9% at sf_hot, -18.2% at fs_hot and
+23.2% at ff_hot. The pole pair was the cause: at fs_hot the loop at 1.3 V
+has a doublet near 0.4 MHz (phase -82 deg at a thirtieth of the crossing,
+where a pole pair gives -90.5 deg), and the transistor step ends with a
+tail of 14 ns and a last millivolt that the pole pair, with its closed-loop
+poles near 7 ns, does not have. At ff_hot the pole pair overshot by 12 mV
+where the transistors overshoot by 7.5 mV about their final value, which
+the finite gain there puts 2.2 mV below 1.3 V.
+
+Attempt 3, kept, reads the Miller integrator from the loop gain at a
+tenth of the crossing and fits the rest of the measured loop gain at
+1.3 V, up to twice the crossing, with four zeros and five poles
+(Sanathanan-Koerner iterations, any right-half-plane pole reflected). The
+slew limit acts on the integrator and the fitted stage follows it, so the
+doublet and the finite gain are in the model. Recomputed on the block
+results of ``signoff sim signoff/follower.toml model -j 5 --out
+build/model_sim``, the run of attempts 1 and 2, the error is -11.6% at tt, -6.7% at ss_cold, 10.5% at ff_hot, -0.3% at sf_hot
+and -8.3% at fs_hot. The model still misses the first 10 ns after the
+step, where the transistors rise by 0.25 V and the model by 0.12 V, so it
+is low at tt and ss_cold. The sign-off figures are in the datasheet.
+
+The first model bench held two open-loop copies of the core in the same
+deck as the closed loop that set their gates, and swept the transfer and
+the slew currents in 10 mV steps. Under the sign-off's ngspice settings
+(HSPICE compatibility) every point of those sweeps needed gmin stepping,
+and the deck ran for more than 13 minutes at fs_hot, against 35 s with
+ngspice's own settings. The closed loop now runs in its own deck, which
+writes the gate voltages for the slew deck, and the slew currents are
+swept in 50 mV steps. The bench takes about 2 minutes at fs_hot.

@@ -134,13 +134,42 @@ def expect_scale(table, name):
         raise WaveformError(table.path, f"scale is '{table.scale_name}', '{name}' is expected", line=1)
 
 
-def read_loop_gain(path, vector="loopgain"):
-    """Return frequency (Hz) and complex loop gain from an AC wrdata file."""
-    table = read_table(path)
+def expect_frequency(table):
     expect_scale(table, "frequency")
     if table.scale[0] <= 0:
         raise WaveformError(table.path, f"frequency {table.scale[0]:.8g} is not positive", line=2)
+
+
+def expect_positive(table, name, values):
+    """Refuse a magnitude that a logarithm cannot take."""
+    if np.any(values <= 0):
+        first = int(np.argmax(values <= 0))
+        raise WaveformError(table.path, f"{name} {values[first]:.8g} is not positive", line=first + 2)
+    return values
+
+
+def read_loop_gain(path, vector="loopgain"):
+    """Return frequency (Hz) and complex loop gain from an AC wrdata file."""
+    table = read_table(path)
+    expect_frequency(table)
     return table.scale, table.complex(vector)
+
+
+def read_magnitude(path, vector):
+    """Return frequency (Hz) and a positive real magnitude from an AC or noise wrdata file."""
+    table = read_table(path)
+    expect_frequency(table)
+    return table.scale, expect_positive(table, vector, table.real(vector))
+
+
+def read_supply_gain(path, vector="vm(out)"):
+    """Return frequency (Hz) and the output magnitude for a unit supply ripple."""
+    return read_magnitude(path, vector)
+
+
+def read_noise_density(path, vector="onoise_spectrum"):
+    """Return frequency (Hz) and output noise density (V/rtHz) from a noise wrdata file."""
+    return read_magnitude(path, vector)
 
 
 def read_step(path, source="v(source)", output="v(out)"):
@@ -148,3 +177,10 @@ def read_step(path, source="v(source)", output="v(out)"):
     table = read_table(path)
     expect_scale(table, "time")
     return table.scale, table.real(source), table.real(output)
+
+
+def read_model_step(path, model="model", transistor="transistor"):
+    """Return time (s) from the source step, model and transistor outputs (V)."""
+    table = read_table(path)
+    expect_scale(table, "time")
+    return table.scale, table.real(model), table.real(transistor)

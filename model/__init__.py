@@ -1,0 +1,1 @@
+"""Follower error-budget model"""

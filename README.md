@@ -25,8 +25,10 @@ Worst figure over the corners tt, ss_cold, ff_hot, sf_hot and fs_hot. The
 extracted column is from `signoff run signoff/follower.toml`, which runs
 every row on the netlist that Magic extracts from the drawn `follower_amp`
 core. The schematic column is from `signoff sim signoff/follower.toml ...
---schematic` on the leaf netlists, without wire loads. Both runs are of this
-revision. `doc/datasheet.rst` gives every corner.
+--schematic` on the leaf netlists, without wire loads. The extracted run is
+of this revision. The schematic run is of the revision that landed the
+layout, and the circuit has not changed since. `doc/datasheet.rst` gives
+every corner.
 
 | Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
@@ -43,7 +45,7 @@ revision. `doc/datasheet.rst` gives every corner.
 | start-up after a 1 us supply ramp | at most 5 us | 0 us, all | 0 us, all | met |
 | supply rejection, 10 kHz (stretch) | at least 50 dB | 40.9 dB, fs_hot | 40.5 dB, fs_hot | missed |
 | output noise, 1 kHz to 10 MHz (stretch) | at most 200 uV | 160 uV, tt | 159 uV, tt | met |
-| model against transistors | at most 15% | | | not built |
+| model settling time against the transistors' | at most 15% | 11.6%, tt | not run | met |
 
 Rows of the project's own:
 
@@ -65,9 +67,20 @@ The start-up row reads 0 us because the output is within 10 mV as the 1 us
 ramp ends. At tt it settles 0.75 us after the start of the ramp. Over 200
 mismatch samples at tt the offset sigma is 2.64, 2.38 and 1.93 mV
 (`runs/offset_mc.txt`). The gain margin and the GBW hold on the extracted
-core with thin margins. Open rows, the planted fault that a failing row
-hides, and the parts not built yet (the error-budget model and its fault)
-are listed in `signoff/pending`.
+core with thin margins. The model row compares the error-budget model's
+settling time with the transistors' on the extracted core at every corner.
+Open rows, and the planted fault that a failing row hides, are listed in
+`signoff/pending`.
+
+Two circuit faults are planted by `signoff run`, each a patch applied to a
+copy of the schematic and the layout script. The P switch's gate wired to
+tailp must fail the GBW spread, and Miller capacitors drawn at twice their
+area must fail the GBW. The second is caught at every corner (4.39 MHz at
+fs_hot to 7.91 MHz at ss_cold). The first is open, because the spread row
+already fails without it.
+
+The design has no logic, so no OpenROAD flow and no Icarus reset test
+apply to it.
 
 ![follower_amp layout](doc/layout.png)
 
@@ -95,6 +108,9 @@ These runs are outside CI:
   crossing corners and keeps the figures in `runs/crossings.txt`.
 - `make offset-mc` runs the offset bench for 200 fixed-seed mismatch samples
   at tt and writes the sigma and the worst sample to `runs/offset_mc.txt`.
+- `make model-report` runs the model bench at every corner and writes the
+  model's whole error budget (offset, gain error, supply rejection, slew,
+  swing and noise) to `runs/model_budget.txt`.
 
 ## Tools
 
@@ -112,8 +128,9 @@ SIGNOFF OPEN means that everything that failed is listed in
 | `xschem/` | the four leaf cells as xschem schematics |
 | `spice/` | `follower_amp` from the four leaves, and `follower` |
 | `layout/` | the Magic script that draws `follower_amp`, its make rules and the plot of the layout |
-| `benches/` | one ngspice deck for each bench |
+| `benches/` | one ngspice deck for each bench, and in `benches/model/` the model's block decks |
 | `measure/` | settling and loop-gain measurement code used by the benches |
+| `model/` | the error-budget model, its bench and its report |
 | `signoff/` | the sign-off configurations (`follower.toml` on the extracted core, `follower_schematic.toml` with the benches that probe devices, `follower_core.toml` with DRC, LVS, extraction and area), the locked rows and the pending list |
 | `tools/` | the crossing-corner and offset Monte Carlo runs |
 | `tests/` | tests of the measurement code, with their cases, and the planted faults |
