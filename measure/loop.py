@@ -16,6 +16,8 @@ LEVEL_FILE = re.compile(r"loop_(\d{4})\.data")
 GRID_STEP_MV = 20
 RANGE_MARGIN_MV = 100
 RANGE_SLACK_MV = 1
+PLATEAU_MARGIN_MV = 200
+WHOLE_MV_TOLERANCE = 1e-6
 START_PHASE_DEG = (-135.0, 45.0)
 LOW_FREQUENCY_HZ = 1e3
 
@@ -44,6 +46,19 @@ class GridFigures:
     gain_min_db: float
     gain_min_at_mv: int
     gain_margin_bound: bool = False
+
+
+@dataclass
+class EndFigures:
+    gbw_peak_mhz: float
+    gbw_low_end_mhz: float
+    gbw_low_plateau_mhz: float
+    gbw_high_plateau_mhz: float
+    gbw_high_end_mhz: float
+    peak_over_low_plateau: float
+    low_end_loss: float
+    peak_over_high_plateau: float
+    high_end_loss: float
 
 
 def interpolate(values, i, fraction):
@@ -156,6 +171,45 @@ def grid_figures(results):
     )
 
 
+def end_figures(results, vdd):
+    """GBW at both ends of the input range, on the plateaus next to them and at the peak."""
+    ugf = {level: figures.ugf_hz for level, figures in results}
+    if not ugf:
+        raise LoopError("no loop-gain results")
+
+    def gbw_mhz(level):
+        if level not in ugf:
+            raise LoopError(f"input grid has no level at {level} mV, the GBW there is needed (VDD {vdd:g} V)")
+        return ugf[level] / 1e6
+
+    # Read the four levels and the peak
+    low_end = gbw_mhz(RANGE_MARGIN_MV)
+    low_plateau = gbw_mhz(PLATEAU_MARGIN_MV)
+    high_plateau = gbw_mhz(level_below_supply(vdd, PLATEAU_MARGIN_MV))
+    high_end = gbw_mhz(level_below_supply(vdd, RANGE_MARGIN_MV))
+    peak = max(ugf.values()) / 1e6
+
+    return EndFigures(
+        gbw_peak_mhz=peak,
+        gbw_low_end_mhz=low_end,
+        gbw_low_plateau_mhz=low_plateau,
+        gbw_high_plateau_mhz=high_plateau,
+        gbw_high_end_mhz=high_end,
+        peak_over_low_plateau=peak / low_plateau,
+        low_end_loss=low_plateau / low_end,
+        peak_over_high_plateau=peak / high_plateau,
+        high_end_loss=high_plateau / high_end,
+    )
+
+
+def level_below_supply(vdd, margin_mv):
+    """Grid level margin_mv below VDD, which must be a whole number of mV."""
+    level = vdd * 1000 - margin_mv
+    if abs(level - round(level)) > WHOLE_MV_TOLERANCE:
+        raise LoopError(f"VDD {vdd:g} V less {margin_mv} mV is {level:.6g} mV, not a whole-mV level of the grid")
+    return round(level)
+
+
 def supply_from_environment():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:
@@ -216,7 +270,7 @@ def measure_folder(folder, vdd):
             results.append((level, loop_figures(frequency, gain)))
         except LoopError as error:
             raise LoopError(f"{path}: {error}") from None
-    return grid_figures(results)
+    return grid_figures(results), end_figures(results, vdd)
 
 
 def plain(value, digits=6):
@@ -232,7 +286,7 @@ def main(argv=None):
         folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise LoopError("no folder given and SIGNOFF_DIR is not set")
-        figures = measure_folder(folder, supply_from_environment())
+        figures, ends = measure_folder(folder, supply_from_environment())
     except (LoopError, WaveformError) as error:
         print(f"measure.loop: error: {error}", file=sys.stderr)
         return 1
@@ -248,6 +302,17 @@ def main(argv=None):
     print(f"gbw_min_at_mv = {figures.gbw_min_at_mv}")
     print(f"gain_min_db = {plain(figures.gain_min_db)}")
     print(f"gain_min_at_mv = {figures.gain_min_at_mv}")
+
+    # GBW near the range ends, read but not judged
+    print(f"gbw_peak_mhz = {plain(ends.gbw_peak_mhz)}")
+    print(f"gbw_low_end_mhz = {plain(ends.gbw_low_end_mhz)}")
+    print(f"gbw_low_plateau_mhz = {plain(ends.gbw_low_plateau_mhz)}")
+    print(f"gbw_high_plateau_mhz = {plain(ends.gbw_high_plateau_mhz)}")
+    print(f"gbw_high_end_mhz = {plain(ends.gbw_high_end_mhz)}")
+    print(f"peak_over_low_plateau = {plain(ends.peak_over_low_plateau)}")
+    print(f"low_end_loss = {plain(ends.low_end_loss)}")
+    print(f"peak_over_high_plateau = {plain(ends.peak_over_high_plateau)}")
+    print(f"high_end_loss = {plain(ends.high_end_loss)}")
     return 0
 
 

@@ -15,6 +15,7 @@ from measure.loop import (
     LoopError,
     LoopFigures,
     check_grid,
+    end_figures,
     grid_figures,
     loop_figures,
     measure_folder,
@@ -27,7 +28,9 @@ CASES = Path(__file__).parent / "cases"
 TWO_PI = 2 * math.pi
 FIGURE_NAMES = [
     "gbw_min_mhz", "gbw_spread", "pm_min_deg", "gain_margin_db", "gbw_max_at_mv", "gbw_min_at_mv",
-    "gain_min_db", "gain_min_at_mv",
+    "gain_min_db", "gain_min_at_mv", "gbw_peak_mhz", "gbw_low_end_mhz", "gbw_low_plateau_mhz",
+    "gbw_high_plateau_mhz", "gbw_high_end_mhz", "peak_over_low_plateau", "low_end_loss",
+    "peak_over_high_plateau", "high_end_loss",
 ]
 
 
@@ -338,6 +341,71 @@ def test_grid_check_accepts(levels, vdd):
     check_grid(levels, vdd)
 
 
+# Range ends
+
+PEAK_MHZ = peak_ugf(820) / 1e6
+
+# GBW in MHz at 0.1 V, 0.2 V, VDD-0.2 V and VDD-0.1 V, with the expected
+# low-end and high-end losses
+LOW_WEAKER = ((4.0, 8.0, 9.5, 7.0), 2.0, 9.5 / 7.0)
+HIGH_WEAKER = ((7.0, 9.5, 8.0, 4.0), 9.5 / 7.0, 2.0)
+
+
+def ends_ugf(vdd, ends_mhz):
+    """peak_ugf with the two end levels and the two plateau levels set to ends_mhz."""
+    top = round(vdd * 1000)
+    fixed = dict(zip((100, 200, top - 200, top - 100), ends_mhz))
+
+    def ugf(level):
+        return fixed[level] * 1e6 if level in fixed else peak_ugf(level)
+    return ugf
+
+
+def check_ends(figures, ends_mhz, low_end_loss, high_end_loss):
+    low_end, low_plateau, high_plateau, high_end = ends_mhz
+    assert figures["gbw_peak_mhz"] == pytest.approx(PEAK_MHZ, rel=0.005)
+    assert figures["gbw_low_end_mhz"] == pytest.approx(low_end, rel=0.005)
+    assert figures["gbw_low_plateau_mhz"] == pytest.approx(low_plateau, rel=0.005)
+    assert figures["gbw_high_plateau_mhz"] == pytest.approx(high_plateau, rel=0.005)
+    assert figures["gbw_high_end_mhz"] == pytest.approx(high_end, rel=0.005)
+    assert figures["peak_over_low_plateau"] == pytest.approx(PEAK_MHZ / low_plateau, rel=0.005)
+    assert figures["low_end_loss"] == pytest.approx(low_end_loss, rel=0.005)
+    assert figures["peak_over_high_plateau"] == pytest.approx(PEAK_MHZ / high_plateau, rel=0.005)
+    assert figures["high_end_loss"] == pytest.approx(high_end_loss, rel=0.005)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+@pytest.mark.parametrize("ends", [LOW_WEAKER, HIGH_WEAKER], ids=["low_weaker", "high_weaker"])
+def test_end_figures_known_values(vdd, ends):
+    ends_mhz, low_end_loss, high_end_loss = ends
+    ugf = ends_ugf(vdd, ends_mhz)
+    frequency = sweep()
+    levels = grid(20, round(vdd * 1000) - 100)
+    check_grid(levels, vdd)
+    results = [(level, loop_figures(frequency, family_gain(frequency, ugf(level)))) for level in levels]
+
+    figures = end_figures(results, vdd)
+    check_ends(vars(figures), ends_mhz, low_end_loss, high_end_loss)
+
+    # Keep the spread as the largest over the smallest GBW
+    assert grid_figures(results).gbw_spread == pytest.approx(PEAK_MHZ / 4.0, rel=0.005)
+
+
+@pytest.mark.parametrize("levels, vdd, message", [
+    ([100] + list(range(110, 1691, 20)) + [1700], 1.8, "no level at 200 mV"),
+    (grid(20) + [1710], 1.81, "no level at 1610 mV"),
+    (list(range(101, 1882, 20)), 1.98, "no level at 100 mV"),
+    (grid(20), 1.8005, "is 1600.5 mV, not a whole-mV level"),
+])
+def test_end_figures_refuse_levels_off_the_grid(levels, vdd, message):
+    # Show the grid check alone lets each of these through
+    check_grid(levels, vdd)
+
+    results = [(level, LoopFigures(10e6, 60.0, 10.0, 80.0)) for level in levels]
+    with pytest.raises(LoopError, match=message):
+        end_figures(results, vdd)
+
+
 @pytest.mark.parametrize("value, message", [
     (None, "not set"),
     ("", "is not a number"),
@@ -356,15 +424,18 @@ def test_supply_from_environment_refuses(monkeypatch, value, message):
 
 # Command line
 
+def write_grid(folder, levels, ugf):
+    folder.mkdir()
+    frequency = sweep(per_decade=10)
+    for level in levels:
+        write_loop(folder / f"loop_{level:04d}.data", frequency, family_gain(frequency, ugf(level)))
+    return folder
+
+
 @pytest.fixture
 def grid_folder(tmp_path):
     """A 20 mV grid of loop_<mV>.data files for VDD = 1.8 V."""
-    folder = tmp_path / "run"
-    folder.mkdir()
-    frequency = sweep(per_decade=10)
-    for level in grid(20):
-        write_loop(folder / f"loop_{level:04d}.data", frequency, family_gain(frequency, peak_ugf(level)))
-    return folder
+    return write_grid(tmp_path / "run", grid(20), peak_ugf)
 
 
 def run_loop(arguments, vdd="1.8", signoff_dir=None):
@@ -397,7 +468,7 @@ def test_command_prints_exactly_the_figures(grid_folder):
     assert all("e" not in line.split(" = ")[1] for line in lines)
 
     figures = parse_figures(result.stdout)
-    expected = measure_folder(grid_folder, 1.8)
+    expected, ends = measure_folder(grid_folder, 1.8)
     assert figures["gbw_min_mhz"] == pytest.approx(expected.gbw_min_mhz, rel=1e-5)
     assert figures["gbw_spread"] == pytest.approx(expected.gbw_spread, rel=1e-5)
     assert figures["pm_min_deg"] == pytest.approx(expected.pm_min_deg, rel=1e-5)
@@ -408,6 +479,32 @@ def test_command_prints_exactly_the_figures(grid_folder):
     assert figures["gain_min_at_mv"] == expected.gain_min_at_mv
     assert figures["gbw_spread"] > 1.3
     assert "lower bound" in result.stderr
+
+    # Compare the range-end figures with the same results
+    for name, value in vars(ends).items():
+        assert figures[name] == pytest.approx(value, rel=1e-5)
+    assert figures["gbw_peak_mhz"] == pytest.approx(PEAK_MHZ, rel=0.005)
+    assert figures["gbw_low_end_mhz"] == pytest.approx(peak_ugf(100) / 1e6, rel=0.005)
+
+
+@pytest.mark.parametrize("ends, vdd", [(LOW_WEAKER, "1.62"), (HIGH_WEAKER, "1.98")])
+def test_command_prints_known_range_ends(tmp_path, ends, vdd):
+    ends_mhz, low_end_loss, high_end_loss = ends
+    top = round(float(vdd) * 1000)
+    folder = write_grid(tmp_path / "run", grid(20, top - 100), ends_ugf(float(vdd), ends_mhz))
+    result = run_loop([folder], vdd=vdd)
+    assert result.returncode == 0, result.stderr
+    check_ends(parse_figures(result.stdout), ends_mhz, low_end_loss, high_end_loss)
+
+
+def test_command_fails_without_plateau_level(tmp_path):
+    # Offset the inner levels by 10 mV so the grid still passes its own check
+    levels = [100] + list(range(110, 1691, 20)) + [1700]
+    folder = write_grid(tmp_path / "run", levels, peak_ugf)
+    result = run_loop([folder])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "input grid has no level at 200 mV" in result.stderr
 
 
 def test_command_reads_signoff_dir(grid_folder):
