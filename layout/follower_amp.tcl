@@ -71,12 +71,14 @@ set passives {
 }
 
 # Matched groups
-# centroid: pairs of fingers of two devices, mirrored about the middle, and a
-#   dummy finger at each end on the dummy net
-# interdigit: alternating pairs of fingers, each row starting with the other
-#   device
-# ratio: the smaller device between two halves of the larger
-# Any other group gets one strip of diffusion for each of its devices.
+# centroid: pairs of fingers of the devices in turn, mirrored about the
+#   middle, and a dummy finger at each end on the dummy net
+# interdigit: pairs of fingers of the devices in turn, each row starting with
+#   the next device
+# ratio: the fingers of a mirror in one row, with every member's centroid at
+#   the middle of the row
+# The members of a group are drawn at one finger width. Any other group gets
+# one strip of diffusion for each of its devices.
 set groups {
     pair_n      centroid    1   cn
     pair_p      centroid    1   cp
@@ -126,9 +128,11 @@ set floorplan {
     }
 }
 
-# Port order of follower_amp, and the net of the substrate
+# Port order of follower_amp, the net of the substrate, and the supply that
+# ties the n-well ring round each deep n-well
 set ports {inp inn out ibias vdd vss}
 set substrate vss
+set supply vdd
 
 # Wiring rules (um)
 set rule(track_width)   0.30
@@ -304,21 +308,72 @@ proc repeat {item count} {
     return $list
 }
 
-# Pairs of fingers of two devices in one row
-proc alternate {first second units mirrored} {
+# Pairs of fingers of the devices in turn, units pairs of each in one row
+proc alternate {names units mirrored} {
+    set count [llength $names]
     set order {}
     if {$mirrored} {
         set half {}
-        for {set i 0} {$i < $units} {incr i} {
-            lappend half [expr {$i % 2 == 0 ? $first : $second}]
+        for {set i 0} {$i < $count * $units / 2} {incr i} {
+            lappend half [lindex $names [expr {$i % $count}]]
         }
         set order [concat $half [lreverse $half]]
     } else {
-        for {set i 0} {$i < $units} {incr i} {lappend order $first $second}
+        for {set i 0} {$i < $units} {incr i} {lappend order {*}$names}
     }
     set fingers {}
     foreach unit $order {lappend fingers $unit $unit}
     return $fingers
+}
+
+# Smallest W or L of a finger that the kit's generator draws as asked
+#
+# The generator widens a smaller finger to its minimum and only says so on
+# stderr, which LVS would catch much later, so the script checks first.
+proc kit_minimum {type key} {
+    return [dict get [sky130::sky130_fd_pr__${type}_defaults] $key]
+}
+
+# Finger width of a set of devices, and the fingers drawn for each
+#
+# Fingers that share a strip must be equally wide. Where the table gives the
+# members of a group different finger widths, they are cut into the widest
+# finger that divides every member's W, so a member may be drawn with more
+# fingers than its nf. LVS adds the W of parallel fingers, so it still matches.
+proc finger_plan {names} {
+    global device
+    set widths [lmap name $names {
+        expr {double([dict get $device $name w]) / [dict get $device $name nf]}
+    }]
+    set counts [dict create]
+    if {[tcl::mathfunc::max {*}$widths] - [tcl::mathfunc::min {*}$widths] < 0.001} {
+        foreach name $names {dict set counts $name [dict get $device $name nf]}
+        return [list [lindex $widths 0] $counts]
+    }
+
+    # Cut the narrowest member into more fingers until every W divides
+    set narrowest [lindex [lsort -real -index 1 [lmap name $names width $widths {
+        list $name $width
+    }]] 0 0]
+    set total [dict get $device $narrowest w]
+    set wmin [kit_minimum [dict get $device $narrowest type] wmin]
+    for {set n [dict get $device $narrowest nf]} {1} {incr n} {
+        set unit [expr {double($total) / $n}]
+        if {$unit < $wmin} {
+            error "devices $names have no common finger width of at least $wmin um"
+        }
+        if {abs($unit * 200 - round($unit * 200)) > 1e-6} {continue}
+        set fits 1
+        foreach name $names {
+            set count [expr {[dict get $device $name w] / $unit}]
+            if {abs($count - round($count)) > 1e-6} {set fits 0; break}
+            dict set counts $name [expr {int(round($count))}]
+        }
+        if {$fits} {break}
+    }
+    puts [format "layout: %s drawn at a common finger width of %.3f um, %s" \
+        [join $names /] $unit [join [dict values $counts] :]]
+    return [list $unit $counts]
 }
 
 # Rows of fingers of a matched group
@@ -328,35 +383,34 @@ proc arrange {group} {
     set kind [dict get $rule kind]
     set rows [dict get $rule rows]
     set names [members $group]
-    if {[llength $names] != 2} {error "group $group needs two devices, has $names"}
-    lassign $names a b
-    set nfa [dict get $device $a nf]
-    set nfb [dict get $device $b nf]
+    lassign [finger_plan $names] unit counts
     set result {}
     switch $kind {
         centroid - interdigit {
-            if {$nfa != $nfb} {error "group $group needs equal fingers ($a $nfa, $b $nfb)"}
-            if {$nfa % (2 * $rows) != 0} {error "group $group needs fingers in pairs on each of $rows rows"}
-            set units [expr {$nfa / (2 * $rows)}]
+            if {[llength $names] < 2} {error "group $group needs two devices or more, has $names"}
+            if {[llength [lsort -unique [dict values $counts]]] != 1} {
+                error "group $group needs equal fingers, has $counts"
+            }
+            set nf [lindex [dict values $counts] 0]
+            if {$nf % (2 * $rows) != 0} {error "group $group needs fingers in pairs on each of $rows rows"}
+            set units [expr {$nf / (2 * $rows)}]
             for {set r 0} {$r < $rows} {incr r} {
                 if {$rows == 1 && $units % 2 == 0} {
-                    set row [alternate $a $b [expr {$units}] 1]
+                    set row [alternate $names $units 1]
                 } elseif {$kind eq "centroid" && $rows == 1} {
                     error "group $group needs a multiple of 4 fingers for a common centroid"
-                } elseif {$r % 2 == 0} {
-                    set row [alternate $a $b $units 0]
                 } else {
-                    set row [alternate $b $a $units 0]
+                    # Start each row with the next device
+                    set k [expr {$r % [llength $names]}]
+                    set row [alternate [concat [lrange $names $k end] [lrange $names 0 [expr {$k - 1}]]] $units 0]
                 }
                 lappend result $row
             }
         }
         ratio {
-            if {$nfa > $nfb} {lassign [list $b $a $nfb $nfa] a b nfa nfb}
-            if {$nfb % 2 != 0} {error "group $group needs an even count of fingers for $b"}
+            if {[llength $names] < 2} {error "group $group needs two devices or more, has $names"}
             if {$rows != 1} {error "group $group: a ratio group has one row"}
-            lappend result [concat [repeat $b [expr {$nfb / 2}]] [repeat $a $nfa] \
-                [repeat $b [expr {$nfb / 2}]]]
+            lappend result [ratio_row $group $names $counts]
         }
         default {error "group $group has an unknown arrangement $kind"}
     }
@@ -365,7 +419,128 @@ proc arrange {group} {
         foreach row $result {lappend padded [concat dummy $row dummy]}
         set result $padded
     }
-    return $result
+    return [list $unit $result]
+}
+
+# One row of a mirror, with every member's centroid in the middle
+#
+# The members share their source, so fingers come in pairs about a drain
+# column, and only the two end fingers may stand alone. Each way of cutting
+# the row into such slots is searched for the assignment whose worst centroid
+# lies nearest the middle, and then for the one with the fewest neighbouring
+# slots of one member.
+proc ratio_row {group names counts} {
+    global slot_search
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+
+    # Slots of each cut: first finger and size
+    set cuts {}
+    set pairs {}
+    for {set i 0} {$i + 1 < $total} {incr i 2} {lappend pairs [list $i 2]}
+    if {$total % 2 == 0} {
+        lappend cuts $pairs
+        set inner {}
+        for {set i 1} {$i + 1 < $total - 1} {incr i 2} {lappend inner [list $i 2]}
+        lappend cuts [concat [list {0 1}] $inner [list [list [expr {$total - 1}] 1]]]
+    } else {
+        lappend cuts [concat $pairs [list [list [expr {$total - 1}] 1]]]
+        set inner {}
+        for {set i 1} {$i + 1 < $total} {incr i 2} {lappend inner [list $i 2]}
+        lappend cuts [concat [list {0 1}] $inner]
+    }
+
+    set slot_search [dict create best "" cost "" nodes 0 target [expr {($total - 1) / 2.0}]]
+    foreach cut $cuts {
+        dict set slot_search limit [expr {[dict get $slot_search nodes] + 100000}]
+
+        # Fill from both ends towards the middle
+        set order {}
+        set lo 0
+        set hi [expr {[llength $cut] - 1}]
+        while {$lo <= $hi} {
+            lappend order [concat [lindex $cut $lo] $lo]
+            if {$hi != $lo} {lappend order [concat [lindex $cut $hi] $hi]}
+            incr lo; incr hi -1
+        }
+        set moments [dict create]
+        foreach name $names {dict set moments $name 0.0}
+        place_slots $order 0 $counts $counts $moments [dict create] 0
+    }
+    if {[dict get $slot_search best] eq ""} {error "group $group: no row of paired fingers holds $counts"}
+
+    set row [repeat - $total]
+    dict for {slot name} [dict get $slot_search best] {
+        lassign $slot start size
+        for {set i 0} {$i < $size} {incr i} {lset row [expr {$start + $i}] $name}
+    }
+    lassign [dict get $slot_search cost] worst neighbours
+    puts [format "layout: %s has every centroid within %.2f fingers of the middle, %d neighbouring slots alike, %d branches searched" \
+        $group $worst $neighbours [dict get $slot_search nodes]]
+    return $row
+}
+
+# Branch of the slot search
+#
+# The worst centroid offset is bounded by the span of the slots still open,
+# and the count of neighbours only grows, so a branch that cannot beat the
+# best row is left. Each cut stops after 100,000 branches with the best row
+# found, so that a large mirror cannot stall the build.
+proc place_slots {order index counts left moments chosen neighbours} {
+    global slot_search
+    if {[dict get $slot_search nodes] >= [dict get $slot_search limit]} {return}
+    dict incr slot_search nodes
+    set target [dict get $slot_search target]
+    set best [dict get $slot_search cost]
+
+    # Bound the worst offset
+    if {$index < [llength $order]} {
+        set open [lrange $order $index end]
+        set low [tcl::mathfunc::min {*}[lmap slot $open {lindex $slot 0}]]
+        set high [tcl::mathfunc::max {*}[lmap slot $open {expr {[lindex $slot 0] + [lindex $slot 1] - 1}}]]
+    } else {
+        set low 0; set high 0
+    }
+    set worst 0.0
+    dict for {name count} $counts {
+        set r [dict get $left $name]
+        set m [dict get $moments $name]
+        set near [expr {($m + $r * $low) / $count}]
+        set far [expr {($m + $r * $high) / $count}]
+        set offset [expr {$target < $near ? $near - $target : ($target > $far ? $target - $far : 0.0)}]
+        set worst [expr {max($worst, $offset)}]
+    }
+    set worst [expr {round($worst * 1e6) / 1e6}]
+    if {$best ne "" && ($worst > [lindex $best 0] ||
+        ($worst == [lindex $best 0] && $neighbours >= [lindex $best 1]))} {
+        return
+    }
+    if {$index == [llength $order]} {
+        dict set slot_search cost [list $worst $neighbours]
+        dict set slot_search best $chosen
+        return
+    }
+
+    # Try first the members with the most fingers left, which keeps the
+    # smallest member, the mirror's input, towards the middle
+    lassign [lindex $order $index] start size position
+    set centre [expr {$start + ($size - 1) / 2.0}]
+    set candidates [lsort -integer -decreasing -index 1 [lmap name [dict keys $counts] {
+        list $name [dict get $left $name]
+    }]]
+    set beside {}
+    dict for {slot name} $chosen {
+        if {abs([lindex $slot 2] - $position) == 1} {lappend beside $name}
+    }
+    foreach candidate $candidates {
+        set name [lindex $candidate 0]
+        set r [dict get $left $name]
+        if {$r < $size} {continue}
+        place_slots $order [expr {$index + 1}] $counts \
+            [dict replace $left $name [expr {$r - $size}]] \
+            [dict replace $moments $name [expr {[dict get $moments $name] + $size * $centre}]] \
+            [dict replace $chosen [list $start $size $position] $name] \
+            [expr {$neighbours + [llength [lsearch -all -exact $beside $name]]}]
+    }
 }
 
 # Net of each contact column, from the left
@@ -412,34 +587,30 @@ proc strips_of {ref} {
     set strips {}
     if {[dict exists $group_rule $ref]} {
         set dummy [dict get $group_rule $ref dummy]
-        set rows [arrange $ref]
-        set first [lindex [members $ref] 0]
+        lassign [arrange $ref] unit rows
         for {set r 0} {$r < [llength $rows]} {incr r} {
             if {$row_index ne "" && $r != $row_index} {continue}
-            lappend strips [make_strip ${ref}_$r [lindex $rows $r] $dummy $first]
+            lappend strips [make_strip ${ref}_$r [lindex $rows $r] $dummy $unit]
         }
     } else {
-        set names [members $ref]
-        foreach name $names {
-            lappend strips [make_strip $name [repeat $name [dict get $device $name nf]] - $name]
+        foreach name [members $ref] {
+            lassign [finger_plan [list $name]] unit counts
+            lappend strips [make_strip $name [repeat $name [dict get $counts $name]] - $unit]
         }
     }
     return $strips
 }
 
 # One kit device with a finger for each entry, and its contacts read back
-proc make_strip {name fingers dummy model} {
+proc make_strip {name fingers dummy unit} {
     global device
+    set model [lsearch -inline -not -exact $fingers dummy]
     set type [dict get $device $model type]
-    set w [dict get $device $model w]
     set l [dict get $device $model l]
-    set nf [dict get $device $model nf]
-    foreach finger $fingers {
+    foreach finger [lsort -unique $fingers] {
         if {$finger eq "dummy"} {continue}
-        set a [dict get $device $finger]
-        if {[dict get $a type] ne $type || [dict get $a l] != $l ||
-            abs(double([dict get $a w]) / [dict get $a nf] - double($w) / $nf) > 0.001} {
-            error "strip $name mixes $finger and $model, which differ in type, L or finger width"
+        if {[dict get $device $finger type] ne $type || [dict get $device $finger l] != $l} {
+            error "strip $name mixes $finger and $model, which differ in type or L"
         }
     }
     set gates {}
@@ -448,7 +619,12 @@ proc make_strip {name fingers dummy model} {
     }
 
     # Draw gate contacts on top only, so that sources and drains leave below
-    set finger_width [grid [expr {double($w) / $nf}]]
+    set finger_width [grid $unit]
+    foreach {key value} [list wmin $finger_width lmin $l] {
+        if {$value < [kit_minimum $type $key]} {
+            error "strip $name has fingers of W $finger_width and L $l, under the kit's $key of [kit_minimum $type $key] um"
+        }
+    }
     set params [list w $finger_width l $l nf [llength $fingers] guard 0 topc 1 botc 0 \
         full_metal 1 viasrc 100 viadrn 100 viagate 100]
     set cell [generate sky130_fd_pr__$type $params]
@@ -489,7 +665,7 @@ proc shift {rect dx dy} {
 }
 
 proc plan_island {entry} {
-    global rule device substrate
+    global rule device substrate supply
     lassign $entry name kind refs
     set items {}
     set bodies {}
@@ -579,7 +755,7 @@ proc plan_island {entry} {
             lappend exits {*}[ring_exits $ring $body]
         }
         iso {
-            # The n-well ring over the deep n-well edge is tied to vdd
+            # Tie the n-well ring over the deep n-well edge to the supply
             set ring [grid_rect [grow $content $rule(ring_x) $rule(ring_y)]]
             set dnwell [grid_rect [grow $ring [expr {0.085 + $rule(iso_gap) + 1.03}]]]
             dict set island ring $ring
@@ -587,8 +763,8 @@ proc plan_island {entry} {
             set outline [grow $dnwell 0.5]
             lappend exits {*}[ring_exits $ring $body]
             lassign $dnwell x0 y0 x1 y1
-            lappend exits [list down vdd [expr {$x0 - 0.03}] [expr {$y0 + 1.0}] m1]
-            lappend exits [list down vdd [expr {$x1 + 0.03}] [expr {$y0 + 1.0}] m1]
+            lappend exits [list down $supply [expr {$x0 - 0.03}] [expr {$y0 + 1.0}] m1]
+            lappend exits [list down $supply [expr {$x1 + 0.03}] [expr {$y0 + 1.0}] m1]
         }
         res {
             set ring [grid_rect [grow $content $rule(res_ring)]]
@@ -706,6 +882,10 @@ proc plan_bands {} {
             lappend islands $island
         }
         incr b
+    }
+
+    for {set b 0} {$b < $count} {incr b} {
+        puts [format "layout: band %d holds %.1f um of islands" $b [lindex $natural $b]]
     }
 
     # Spanning islands to the right of everything in their bands
