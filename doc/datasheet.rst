@@ -58,15 +58,14 @@ Each figure names its source:
   ``follower_amp`` core (see Layout below).
 - Schematic figures are the worst corner of ``signoff sim
   signoff/follower.toml ... --schematic`` on the leaf netlists without wire
-  loads. They are kept from the run of the revision that landed the
-  layout, and the circuit has not changed since.
+  loads, run on this revision.
 - Model figures come from the error-budget model of the ``model`` bench,
   run on block results of the extracted core at the same corner (see
   Error-budget model below).
 
 The extracted and model figures below are from one run, ``signoff run
 signoff/follower.toml`` of 2026-12-25 on this revision (SIGNOFF OPEN: the
-GBW spread, the ramp error and one planted fault are open). Offset is the
+GBW spread and the ramp error are open). Offset is the
 sigma of 30 mismatch samples at tt, and noise and quiescent current are at
 tt only.
 
@@ -153,7 +152,7 @@ tt only.
      - 0.2
      - 8.3
      - model and extracted
-     - not run
+     - 14.1 (tt)
    * - largest error while following a ramp (mV)
      - at most 5
      - 0.67
@@ -208,7 +207,11 @@ tt only.
    * - noise of the 10 kOhm source resistor at the output (uV rms)
      - 39.9 to 41.5 (own)
      - 40.8
-     - not run
+     - 40.6
+   * - GBW spread over the range, typical row (the P switch fault's row)
+     - at most 1.3 (own)
+     - 1.28
+     - 1.27
 
 Over 200 fixed-seed mismatch samples at tt (``make offset-mc``) the
 extracted core's offset sigma is 2.64, 2.38 and 1.93 mV, and the worst
@@ -227,6 +230,56 @@ The GBW spread at ff_hot, sf_hot and fs_hot and the ramp error at fs_hot
 miss their limits and are listed in ``signoff/pending``. The gain margin
 at ff_hot and the GBW at fs_hot are met with thin margins (0.17 dB and
 2%).
+
+Range ends
+----------
+
+The loop bench also prints the GBW at both ends of the input range, on the
+single-pair plateaus 0.1 V inside them and at its peak. The spread is the
+peak over the smallest GBW, and where that lies at a range end it is the
+peak over the plateau next to that end times that end's own loss. The
+table gives these factors on the extracted core, with the schematic's in
+parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak over P plateau (0.2 V)
+     - Low-end loss (0.2 V to 0.1 V)
+     - Peak over N plateau (VDD-0.2 V)
+     - Top loss (VDD-0.2 V to VDD-0.1 V)
+   * - tt
+     - 1.07 (1.07)
+     - 1.10 (1.10)
+     - 1.09 (1.09)
+     - 1.17 (1.17)
+   * - ss_cold
+     - 1.08 (1.07)
+     - 1.02 (1.02)
+     - 1.01 (1.01)
+     - 1.09 (1.09)
+   * - ff_hot
+     - 1.10 (1.10)
+     - 1.44 (1.42)
+     - 1.20 (1.19)
+     - 1.31 (1.30)
+   * - sf_hot
+     - 1.07 (1.07)
+     - 1.14 (1.14)
+     - 1.17 (1.18)
+     - 1.20 (1.19)
+   * - fs_hot
+     - 1.07 (1.06)
+     - 1.53 (1.51)
+     - 1.20 (1.18)
+     - 1.33 (1.32)
+
+At the hot corners the range-end losses set the spread. The output device
+on the near rail carries the idle current with 0.1 V across it and is 70
+to 98 mV in triode at fs_hot and ff_hot (``doc/operating_points.rst``).
+The design failures document gives the limit behind each factor and the
+attempts made on them.
 
 .. figure:: loop_vs_input.png
 

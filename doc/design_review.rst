@@ -5,8 +5,9 @@ The plan of the follower was reviewed before any circuit was designed, by
 working concrete cases through it by hand. The table keeps each fault that
 was shown, its fix and the run that now covers it. A second reading of the
 plan added case S1. Cases L1 to L7 come from a review of the first working
-circuit, and V1 to V5 from a review of the revised headroom plan. Where a row says "open", the case is listed in
-``signoff/pending``.
+circuit, V1 to V5 from a review of the revised headroom plan, and W1 to
+W5 from a review of the range-end plan after the core was drawn. Where a
+row says "open", the case is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +248,64 @@ circuit, and V1 to V5 from a review of the revised headroom plan. Where a row sa
        gm 602 uS and gds 289 uS, against 16 uS at 0.1 V). The output stage's gain, not the tails,
        sets the range-end loss.
      - ``loop`` at tt on the 20 mV grid, with ``make op-table``.
+   * - W1
+     - Budgeting the spread as end loss times peak over mid-rail gives 1.38
+       at tt, where the measured spread is 1.28, because mid-rail is a dip
+       below both single-pair plateaus.
+     - high
+     - Each end is budgeted as the peak over its own plateau times its own
+       loss. The loop bench prints the GBW at 0.1 V, 0.2 V, VDD-0.2 V and
+       VDD-0.1 V, the peak, and the four factors.
+     - ``loop`` bench at every corner, with measurement tests of the new
+       figures at known GBWs in both orders of the ends. On the extracted
+       core the spread is that product at the binding end at every corner
+       but ss_cold, where the smallest GBW lies at mid-rail (fs_hot 1.07 x
+       1.53 = 1.64, low end). Done.
+   * - W2
+     - The low-end loss at ff_hot (1.44) was booked to the P pair's drain
+       headroom, while the P pair has 122 mV of margin there and the loss
+       follows O2's margin at 0.1 V over the corners.
+     - high
+     - The low end is booked to O2 and the idle current. The dp replica is
+       a margin item, and the summing mirror keeps its offset share.
+     - ``make op-table`` at 0.1 V at every corner and ``loop`` at ff_hot
+       and fs_hot. O2 is 80 and 70 mV in triode there, with low-end losses
+       of 1.44 and 1.53. Attempts 9 and 13 of the design failures document
+       moved the idle current without closing it. Open.
+   * - W3
+     - At fs_hot O1 needs \|Vgs\| of at least 0.3 V for the summing stack,
+       which at L = 1 um leaves it at pinch-off with 0.1 V across it, so the
+       top loss is at least 1.11 to 1.17 and the spread at least 1.33 with
+       today's peak over the N plateau.
+     - high
+     - The floor is written into the design failures document with each
+       factor at each hot corner and the limit that sets it. The pairs
+       balanced at 105 C or O1's current lowered near the top are the ways
+       past it.
+     - ``loop`` at fs_hot on the 20 mV grid and O1 at VDD-0.1 V in
+       ``make op-table``: top loss 1.33 with O1 91 mV in triode. Balancing
+       the pairs (attempt 10) and a share leg that halved O1's current at the
+       top (attempt 11) lost the phase and gain margins. Open.
+   * - W4
+     - Larger tails with 40 uA summing sources leave the floating pair about
+       11 uA at the top, the translinear loop raises O1's current where it is
+       least saturated, and wider tails without wider pairs take about 40 mV
+       of the overlap at ss_cold.
+     - high
+     - A share compensation lands with any tail increase, and the pairs
+       widen with the tails.
+     - ``loop`` and ``make op-table`` at the top at fs_hot and sf_hot.
+       Attempt 11 held the class-AB branch current at the top (O1 from 68 to
+       37 uA at tt) without a tail increase, and was not kept. The tails are
+       unchanged, so the overlap at ss_cold stays at 80 mV (``handover``).
+   * - W5
+     - Summing sources of 400/4 put four times the junction and overlap of
+       100/2 on dn1 and dn2, which costs about 1 to 1.5 dB of gain margin at
+       ff_hot against 0.17 dB to spare.
+     - high
+     - The lower Vds,sat comes from W/L at L = 2 um (200/2), and the fold
+       node capacitance is budgeted against the gain margin.
+     - ``loop`` at ff_hot on a design copy with the extracted core's wire
+       loads: sources at 200/2 and P cascodes at 120/0.5 each cost 0.4 to
+       0.7 dB, so neither was kept. Not run on an extracted core, because no
+       new core was drawn.

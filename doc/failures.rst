@@ -240,3 +240,252 @@ and the deck ran for more than 13 minutes at fs_hot, against 35 s with
 ngspice's own settings. The closed loop now runs in its own deck, which
 writes the gate voltages for the slew deck, and the slew currents are
 swept in 50 mV steps. The bench takes about 2 minutes at fs_hot.
+
+Holding the range ends at 105 C
+-------------------------------
+
+The spread at the hot corners and the ramp error at fs_hot were taken up
+again in the order of the headroom plan: room for the P stack, a steady
+idle current, the pairs balanced at 105 C, share compensation, and then
+compensation. Each lever was added to the one before it and kept only if
+it helped. Every attempt below ran on a design copy of the leaf netlists
+to which the net capacitances of the extracted core were added as wire
+loads, through ``signoff sim`` on a design configuration outside the
+project (loop bench at every corner, follow bench at fs_hot, op_table
+bench where currents are given). On the kept circuit this copy gives the
+extracted figures within 2% (spread 1.28 at tt and 1.63 at fs_hot, GBW
+8.22 MHz at fs_hot, gain margin 10.64 dB at ff_hot, ramp error 6.44 mV at
+fs_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 8 8 8 8 8 8
+
+   * - Attempt
+     - Change
+     - Spread tt
+     - Spread, worst hot
+     - GBW min (MHz)
+     - PM min (deg)
+     - GM min (dB)
+     - Gain at 1 kHz, fs_hot (dB)
+     - Ramp error, fs_hot (mV)
+   * - kept
+     - the drawn circuit
+     - 1.28
+     - 1.63 fs_hot
+     - 8.22 fs_hot
+     - 61.6 ss_cold
+     - 10.64 ff_hot
+     - 22.6
+     - 6.44
+   * - 8
+     - summing sources 200/2, cascp from a replica of a summing source
+       under a narrow cascode diode in place of RCP, P cascodes 120/0.5,
+       O1 60/1 with its replica at L = 1 um
+     - 1.46
+     - 1.77 ff_hot
+     - 8.03 fs_hot
+     - 52.2 ss_cold
+     - 8.32 ff_hot
+     - 55.0
+     - 1.39
+   * - 9
+     - 8, with the floating devices and their replicas at L = 1 um,
+       O1 100/1, O2 40/0.5 and both halves of each floating pair carrying
+       a comparable share
+     - 1.64
+     - 2.09 ff_hot
+     - 7.04 fs_hot
+     - 52.7 ff_hot
+     - 8.41 ss_cold
+     - 47.2
+     - 6.55
+   * - 10
+     - 9, with the N pair at 20/4 to balance the plateaus at 105 C
+     - 1.60
+     - 2.01 ff_hot
+     - 7.74 fs_hot
+     - 49.1 ff_hot
+     - 7.61 ff_hot
+     - 47.2
+     - 6.55
+   * - 11
+     - 10, with a share compensation leg: a third 1:3 output of the N
+       steering mirror and a pfet mirror that feeds 2.25 times the
+       steered current into each of dn1 and dn2
+     - 1.40
+     - 1.68 ff_hot
+     - 8.19 fs_hot
+     - 48.3 ff_hot
+     - 9.05 ff_hot
+     - 47.1
+     - 8.18
+   * - 12
+     - 11, with the idle current 1.5 times higher, the floating devices
+       back at L = 0.5 um, O1 48/0.5 and C1 and C2 at 20.2 x 20.2 um
+     - 1.46
+     - 1.71 ff_hot
+     - 8.23 fs_hot
+     - 57.0 ff_hot
+     - 10.91 ff_hot
+     - 42.3
+     - 7.43
+   * - 13
+     - the drawn circuit with only the floating devices and their
+       replicas at L = 1 um (16/1 P, 8/1 N)
+     - 1.26
+     - 1.67 fs_hot
+     - 7.62 fs_hot
+     - 58.7 ff_hot
+     - 9.96 ss_cold
+     - 19.6
+     - not run
+
+Attempt 8 made room for the P stack. The ramp error at fs_hot fell from
+6.44 to 1.39 mV and the smallest loop gain there rose from 22.6 to 55 dB,
+as the plan expected. O1 at L = 1 um then needs about 0.13 V to saturate
+at the top of the range, so the GBW there fell at every corner (13.5 to
+11.7 MHz at tt), and its gate capacitance and lower gm/Id lowered the
+second pole, which cost 9 degrees of phase margin at ss_cold and 2.3 dB of
+gain margin at ff_hot. O1 at 80/1, 120/1 and 160/1 gave the same trade,
+and the cascode diode of the cascp replica was set at 3/0.5 from a sweep
+of 1 to 4 um. It leaves the summing sources 39 to 99 mV in saturation
+over the corners and inputs, and the cascodes between 5 mV in triode
+(MCP1 at fs_hot, 0.1 V input) and 570 mV of margin.
+
+Attempt 9 held the output idle current at mid-rail within a factor of
+1.86 over the corners (46.2, 33.2, 61.7, 43.8 and 51.8 uA at tt, ss_cold,
+ff_hot, sf_hot and fs_hot), against 3.9 on the drawn circuit. Over the
+input range at tt it ran from 34.9 to 68.0 uA, because the N pair takes
+its four-fold current from the P summing sources, and O1 at 68 uA sat
+97 mV in triode at the top. The higher idle current gave back 4.6 degrees
+of phase margin at tt, but the ramp error at fs_hot rose to 6.55 mV (3.53 mV
+with the floating devices at L = 1 um alone), with MCP1 70 mV in triode at
+the low end.
+
+Attempt 10 balanced the plateaus at 105 C (the mean of sf_hot and fs_hot
+is 12.13 MHz for the P pair and 12.43 MHz for the N pair, against 12.22
+and 11.43 before). The stronger N pair raised the hand-over peaks as well,
+and with the same second pole the phase and gain margins fell further.
+
+Attempt 11 held the class-AB branch current at the top of the range. The
+current of O1 there fell from 68 to 37 uA at tt, the spread at tt from
+1.60 to 1.40, and the gain margin rose by 1.4 to 3.7 dB. But O1 was still
+45 mV in triode at the top at tt, and 93 mV at fs_hot. The lower output
+current near the top also lowers the second pole there, so the N plateau
+fell by 4 to 11% (the same leg on the floating pair of attempt 9, before
+its idle current was raised, lowered it by 6% at tt), and the ramp error
+rose to 8.2 mV. A stronger leg (3 times the steered
+current into each fold node) moved the spread at tt only to 1.38.
+
+Attempt 12 set the compensation. Larger capacitors (21 x 21 um) bought
+the phase margin back (59 degrees at ff_hot) at a GBW of 7.33 MHz at
+fs_hot. Floating devices at L = 0.5 um gave 2 to 3 degrees more than at
+L = 1 um, and 5 degrees more at their drawn lengths of 0.35 and 0.5 um. R1 and R2 at 6 kOhm raised the phase margin by 3 to 4 degrees
+but lowered the gain margin below 10 dB at tt, and 3.6 kOhm lowered both,
+so 4.8 kOhm stays. Of the combinations tried, attempt 12 is the best: it
+holds the gain and phase margins of the locked rows, but its GBW at fs_hot
+has no more room than the drawn circuit's, its spread is worse at tt and
+ff_hot, and its ramp error at fs_hot is 7.4 mV, with 42 dB of loop gain
+at the low end, where MCP1 is 70 mV in triode.
+
+Lighter forms of these levers were tried on the drawn circuit alone.
+O1 at L = 0.65, 0.75 and 1 um (same width) gave ramp errors at fs_hot of
+7.86, 7.44 and 5.85 mV with gain margins at ff_hot of 10.0, 9.7 and
+9.1 dB. O1 at 120/0.75 with the summing stack of attempt 8 gave 4.39 mV,
+a spread of 1.54 at fs_hot and 8.70 MHz, but 8.75 dB of gain margin at
+ff_hot and 1.33 at tt. The summing sources at 200/2 and the P cascodes at
+120/0.5 each cost 0.4 to 0.7 dB of gain margin at ff_hot, where the worst
+point is the N pair's hand-over peak near 1.6 V. The cascp replica alone
+gave the drawn circuit's figures within 1%, and it does not mend the
+crossing at ss_cold with res and cap low (46.8 against 45.7 degrees), whose
+loss comes from the smaller capacitors and nulling resistors. Attempt 13
+brought the idle current within a factor of 2.5 and the spread at ff_hot
+from 1.59 to 1.53, but the GBW at fs_hot fell to 7.62 MHz and the gain
+margin at ss_cold to 9.96 dB.
+
+No attempt holds the GBW, the phase margin and the gain margin of the
+locked rows together with a ramp error below 5 mV at fs_hot, so the drawn
+circuit is kept. The room for the P stack at fs_hot needs a dense O1, and
+a dense O1 neither saturates at the top of the range nor keeps the second
+pole where the compensation needs it. The spread row and the ramp row stay
+in ``signoff/pending``.
+
+Where the spread stands at 105 C
+--------------------------------
+
+The loop bench prints the GBW at both range ends, on the single-pair
+plateaus 0.1 V inside them and at the peak. The spread is the peak over the
+smallest GBW. Where that lies at a range end, it is the peak over the
+plateau next to that end times that end's own loss. The table is from
+``signoff run signoff/follower.toml`` on the extracted core, and the
+output devices' state from ``make op-table`` on the schematic (drain
+current and saturation margin with 0.1 V across the device).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 17 17
+
+   * - Corner
+     - Peak over P plateau (0.2 V)
+     - Low-end loss
+     - Peak over N plateau (VDD-0.2 V)
+     - Top loss
+     - Spread
+     - O2 at a 0.1 V input
+     - O1 at a VDD-0.1 V input
+   * - ff_hot
+     - 1.10
+     - 1.44
+     - 1.20
+     - 1.31
+     - 1.58, low end
+     - 85.8 uA, -80 mV
+     - 85.7 uA, -98 mV
+   * - sf_hot
+     - 1.07
+     - 1.14
+     - 1.17
+     - 1.20
+     - 1.40, top
+     - 32.7 uA, -17 mV
+     - 45.0 uA, -29 mV
+   * - fs_hot
+     - 1.07
+     - 1.53
+     - 1.20
+     - 1.33
+     - 1.64, low end
+     - 73.8 uA, -70 mV
+     - 71.1 uA, -91 mV
+
+At each end the output device on the far rail is saturated with more
+than 1.3 V of margin, so only the near device is given. Each factor has a
+limit of its own:
+
+- The peak over each plateau is the 1:3 hand-over's own peak, about 1.07
+  at the P side and up to 1.20 at the N side, where the N plateau sits
+  below the P plateau. A spread of 1.3 at fs_hot needs the peak over the N
+  plateau at 1.11 to 1.17 before any end loss, which needs the pairs
+  balanced at 105 C (attempt 10 did that on the schematic, at the cost of
+  the margins).
+- The low-end loss follows O2, which carries the idle current with 0.1 V
+  across it. At 105 C the device needs about 4 UT (0.13 V) to saturate,
+  and it is 70 to 80 mV in triode at fs_hot and ff_hot. At sf_hot, where
+  it is 17 mV in triode at 32.7 uA, the loss is 1.14. A lower idle current
+  at fs_hot does not mend it alone: in attempt 13 (54 uA at mid-rail) O2
+  was still 51 mV in triode there, and the P summing source and cascodes
+  above gp fell further into triode (78 and 215 mV).
+- The top loss follows O1. With \|Vgs(O1)\| at idle of at least 0.3 V, which
+  the P stack needs at fs_hot, and \|Vth\| of 0.17 V at L = 1 um, O1 sits at
+  pinch-off with 0.1 V across it and the loss is at least 1.11 to 1.17. At
+  1.33 the drawn O1 is 91 mV in triode at fs_hot.
+
+These limits put the spread at fs_hot at no less than about 1.11 x 1.11
+= 1.23 at the top and 1.07 x 1.14 = 1.22 at the low end, so 1.3 is not
+ruled out by them. Reaching it needs the room for the P stack, a balanced
+N plateau and an O2 near saturation at once, and every attempt above that
+moved one of them lost the GBW, phase margin or gain margin of the locked
+rows. The best spread reached at fs_hot is 1.54 (O1 120/0.75, with a gain
+margin of 8.75 dB at ff_hot), and the drawn circuit's is 1.64.
