@@ -252,10 +252,11 @@ it helped. Every attempt below ran on a design copy of the leaf netlists
 to which the net capacitances of the extracted core were added as wire
 loads, through ``signoff sim`` on a design configuration outside the
 project (loop bench at every corner, follow bench at fs_hot, op_table
-bench where currents are given). On the kept circuit this copy gives the
-extracted figures within 2% (spread 1.28 at tt and 1.63 at fs_hot, GBW
-8.22 MHz at fs_hot, gain margin 10.64 dB at ff_hot, ramp error 6.44 mV at
-fs_hot).
+bench where currents are given). On the kept circuit this copy gives a
+spread of 1.28 at tt and 1.63 at fs_hot (1.28 and 1.64 extracted), 8.22 MHz
+at fs_hot (8.17), a ramp error of 6.44 mV at fs_hot (6.07) and a gain
+margin of 10.64 dB at ff_hot (10.17), so it reads the gain margin about
+0.5 dB high.
 
 .. list-table::
    :header-rows: 1
