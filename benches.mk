@@ -2,7 +2,7 @@
 
 SIGNOFF_JOBS ?= 3
 
-.PHONY: op-table crossings offset-mc model-report
+.PHONY: op-table crossings offset-mc model-report sizing
 
 # Operating-point table of the signal path at every corner, on the schematic
 op-table: all
@@ -27,3 +27,10 @@ model-report: all
 	  $(PYTHON) -m model.report $(BUILD)/model_report/spec/model; } > runs/model_budget.txt.new
 	@mv runs/model_budget.txt.new runs/model_budget.txt
 	@cat runs/model_budget.txt
+
+# Sizing points of tools/sizing.toml, a record line each in runs/sizing.txt.
+# POINTS names points or sweeps, and every point of the table runs without it.
+SIZING_JOBS ?= 6
+SIZING_POINTS ?= 1
+sizing: $(NETLISTS)
+	@$(PYTHON) -m tools.sizing $(POINTS) -j $(SIZING_JOBS) -p $(SIZING_POINTS) --signoff $(SIGNOFF)

@@ -11,7 +11,7 @@ T {Floating current source} 440 -1240 0 0 0.4 0.4 {}
 T {Class-AB control} 1340 -1240 0 0 0.4 0.4 {}
 T {N cascodes} 440 -800 0 0 0.4 0.4 {}
 T {Summing mirror} 440 -560 0 0 0.4 0.4 {}
-T {40 uA at L = 2 um for half the fold-node capacitance of 200/4, about 0.15 V Vds,sat} 720 -1620 0 0 0.25 0.25 {layer=8}
+T {43 uA at L = 1 um, less capacitance on dn at the same current} 720 -1620 0 0 0.25 0.25 {layer=8}
 T {matches MSRC1} 1620 -1620 0 0 0.25 0.25 {layer=8}
 T {P cascode, about 0.1 V Vds,sat} 720 -1380 0 0 0.25 0.25 {layer=8}
 T {matches MCP1} 1620 -1380 0 0 0.25 0.25 {layer=8}
@@ -21,7 +21,7 @@ T {class-AB control, about 20 uA, body on source} 1620 -1140 0 0 0.25 0.25 {laye
 T {class-AB control, about 15 uA} 1620 -940 0 0 0.25 0.25 {layer=8}
 T {N cascode, about 0.1 V Vds,sat} 720 -700 0 0 0.25 0.25 {layer=8}
 T {matches MCN1} 1620 -700 0 0 0.25 0.25 {layer=8}
-T {mirror, large area for offset, about 0.1 V Vds,sat} 720 -460 0 0 0.25 0.25 {layer=8}
+T {wide at L = 1.5 um for a low dp, the largest gain in phase margin} 720 -460 0 0 0.25 0.25 {layer=8}
 T {matches MM1} 1620 -460 0 0 0.25 0.25 {layer=8}
 N 520 -1630 520 -1660 {lab=vdd}
 N 520 -1570 520 -1540 {lab=dn1}
@@ -86,7 +86,7 @@ C {devices/iopin.sym} 80 -1370 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} 80 -1340 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=MSRC1
 W=100
-L=2
+L=1
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -100,7 +100,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1600 0 0 {name=MSRC2
 W=100
-L=2
+L=1
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -225,8 +225,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -440 0 0 {name=MM1
-W=50
-L=2
+W=94
+L=1.5
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -239,8 +239,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -440 0 0 {name=MM2
-W=50
-L=2
+W=94
+L=1.5
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

@@ -1,0 +1,370 @@
+"""Recorded sizing sweeps"""
+
+import argparse
+import concurrent.futures
+import hashlib
+import itertools
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TABLE = Path("tools/sizing.toml")
+WORK = Path("build/sizing")
+RECORD = Path("runs/sizing.txt")
+LEAVES = Path("xschem")
+
+# Files that a point's copy of the project needs to netlist and simulate
+COPIED = ["xschem", "spice", "benches", "measure", "model", "signoff", "layout", "Makefile", "benches.mk"]
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
+CROSSING = {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"}
+
+# Benches of a point: configuration, corners and sample count. Only loop
+# and follow run unless a point asks for every row.
+BENCHES = {
+    "loop": ("follower", CORNERS + [CROSSING["name"]], 0),
+    "follow": ("follower", CORNERS, 0),
+}
+EVERY_ROW = {
+    "supply": ("follower", CORNERS, 0),
+    "offset": ("follower", ["tt"], 30),
+    "step": ("follower", CORNERS, 0),
+    "quiescent": ("follower", ["tt"], 0),
+    "noise": ("follower", ["tt"], 0),
+    "startup": ("follower", CORNERS, 0),
+    "model": ("follower", CORNERS, 0),
+    "handover": ("follower_schematic", CORNERS, 0),
+    "output_zero": ("follower_schematic", CORNERS, 0),
+}
+
+# Short labels of the figures kept in the record, by bench. Every other
+# figure of a bench outside this table is kept under its own name.
+LABELS = {
+    "loop": {
+        "gbw_min_mhz": "gbw", "gbw_spread": "spread", "pm_min_deg": "pm", "gain_margin_db": "gm",
+        "gain_min_db": "gain", "gbw_min_at_mv": "min_at", "gbw_max_at_mv": "max_at",
+        "peak_over_low_plateau": "peak_lo", "low_end_loss": "loss_lo",
+        "peak_over_high_plateau": "peak_hi", "high_end_loss": "loss_hi",
+        "low_end_loss_mid": "loss_lo_mid", "high_end_loss_mid": "loss_hi_mid",
+        "gbw_spread_inner": "spread_inner",
+    },
+    "follow": {"error_mv": "follow", "error_at_mv": "follow_at"},
+    "offset": {"low_mv": "offset_lo", "mid_mv": "offset_mid", "high_mv": "offset_hi"},
+}
+DROPPED = {"loop": "all others", "follow": {"error_max"}}
+
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+SIZE_KEYS = {"transistor": ("W", "L", "nf"), "resistor": ("L",), "capacitor": ("W", "L")}
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    name: str
+    sizes: dict
+    every_row: bool = False
+    note: str = ""
+    figures: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+
+# Size table
+
+def read_table(path):
+    """Named points and sweeps of the table, expanded in order."""
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    unknown = set(table) - {"point", "sweep"}
+    if unknown:
+        raise SizingError(f"{path}: unknown tables {sorted(unknown)}")
+
+    points = {}
+    for entry in table.get("point", []):
+        name = entry.get("name")
+        if not name or name in points:
+            raise SizingError(f"{path}: a point needs a name of its own ({name!r})")
+        base = points[entry["base"]].sizes if "base" in entry else {}
+        sizes = dict(base)
+        sizes.update(entry.get("sizes", {}))
+        points[name] = Point(name, sizes, entry.get("every_row", False), entry.get("note", ""))
+
+    for entry in table.get("sweep", []):
+        name = entry.get("name")
+        if not name:
+            raise SizingError(f"{path}: a sweep needs a name")
+        if entry.get("base") not in points:
+            raise SizingError(f"{path}: sweep {name} has no base point {entry.get('base')!r}")
+        base = points[entry["base"]]
+        for index, change in enumerate(expand_sweep(entry), start=1):
+            point_name = f"{name}.{index}"
+            if point_name in points:
+                raise SizingError(f"{path}: point {point_name} is defined twice")
+            sizes = dict(base.sizes)
+            sizes.update(change)
+            points[point_name] = Point(point_name, sizes, entry.get("every_row", False), entry.get("note", ""))
+    return points
+
+
+def expand_sweep(entry):
+    """Change sets of a sweep: a list under vary, or every combination under grid."""
+    if "vary" in entry and "grid" in entry:
+        raise SizingError(f"sweep {entry['name']} has both vary and grid")
+    if "vary" in entry:
+        return [dict(change) for change in entry["vary"]]
+    if "grid" in entry:
+        keys = list(entry["grid"])
+        return [dict(zip(keys, values)) for values in itertools.product(*(entry["grid"][key] for key in keys))]
+    raise SizingError(f"sweep {entry['name']} has neither vary nor grid")
+
+
+def size_text(sizes):
+    return " ".join(f"{key.replace(' ', ',')}={'/'.join(plain(value) for value in values)}"
+                    for key, values in sizes.items())
+
+
+def plain(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+# Leaf editing
+
+def instance_block(text, name):
+    """Start and end of the attribute block of one instance in a schematic."""
+    match = re.search(rf"^C \{{([^}}]*)\}} [-\d. ]+\{{name={re.escape(name)}(?=[\s}}])", text, re.M)
+    if not match:
+        return None
+    start = match.start()
+    end = text.index("}", match.end())
+    return start, end + 1, match.group(1)
+
+
+def kind_of(symbol):
+    if "cap_mim" in symbol:
+        return "capacitor"
+    if "res_" in symbol:
+        return "resistor"
+    if "fet" in symbol:
+        return "transistor"
+    raise SizingError(f"symbol {symbol} is not a transistor, resistor or capacitor")
+
+
+def set_size(leaves, name, values):
+    """Write one instance's sizes into whichever leaf holds it."""
+    found = [(leaf, instance_block(text, name)) for leaf, text in leaves.items()]
+    found = [(leaf, block) for leaf, block in found if block]
+    if len(found) != 1:
+        raise SizingError(f"instance {name} is in {len(found)} leaves, one is needed")
+    leaf, (start, end, symbol) = found[0]
+    keys = SIZE_KEYS[kind_of(symbol)]
+    if len(values) != len(keys):
+        raise SizingError(f"{name} takes {'/'.join(keys)}, {len(values)} values were given")
+
+    block = leaves[leaf][start:end]
+    for key, value in zip(keys, values):
+        block, count = re.subn(rf"(?<=[\s{{]){key}=[^\s}}]+", f"{key}={plain(value)}", block)
+        if count != 1:
+            raise SizingError(f"{name} has {count} {key}= attributes in {leaf}, one is needed")
+    leaves[leaf] = leaves[leaf][:start] + block + leaves[leaf][end:]
+
+
+def write_leaves(source, target, sizes):
+    leaves = {path.name: path.read_text() for path in sorted(source.glob("*.sch"))}
+    for key, values in sizes.items():
+        for name in key.split():
+            set_size(leaves, name, values)
+    for leaf, text in leaves.items():
+        (target / leaf).write_text(text)
+
+
+def leaves_digest():
+    digest = hashlib.sha256()
+    for path in sorted(LEAVES.glob("*.sch")):
+        digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()[:10]
+
+
+# Runs
+
+def corner_table(corner):
+    lines = ["[[corner]]"]
+    for key, value in corner.items():
+        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+    return "\n".join(lines)
+
+
+def prepare(point):
+    """A copy of the project with the point's leaves, its netlists and configurations."""
+    root = WORK / point.name
+    if root.exists():
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
+    for item in COPIED:
+        source = Path(item)
+        if source.is_dir():
+            shutil.copytree(source, root / item, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, root / item)
+    write_leaves(LEAVES, root / "xschem", point.sizes)
+
+    for config in ("follower", "follower_schematic"):
+        extra = corner_table(CROSSING) if config == "follower" else ""
+        (root / "signoff" / f"sizing_{config}.toml").write_text(
+            f'# Written by tools/sizing.py\ninclude = "signoff/{config}.toml"\n'
+            f'name = "sizing_{config}"\n\n{extra}\n')
+
+    netlists = [f"build/netlist/{leaf.stem}.spice" for leaf in sorted(LEAVES.glob("*.sch"))]
+    result = subprocess.run(["make", "-s", *netlists, "build/netlist/follower_amp.spice"], cwd=root,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SizingError(f"netlists of {point.name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return root
+
+
+def run_bench(root, bench, config, corners, samples, jobs, signoff):
+    command = [signoff, "sim", f"signoff/sizing_{config}.toml", bench, "--corner", ",".join(corners),
+               "--samples", str(samples), "-j", str(min(jobs, len(corners))), "--out", f"runs_{bench}"]
+    if config == "follower":
+        command.append("--schematic")
+
+    # A missed row makes signoff exit 1, so each run is judged by its figure line
+    result = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (root / f"{bench}.log").write_text(result.stdout + result.stderr)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) == bench:
+            figures[match.group(2)] = parse_figures(match.group(4))
+    return figures
+
+
+def parse_figures(text):
+    figures = {}
+    for item in text.split(", "):
+        name, _, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SizingError(f"unreadable figure '{item}'") from None
+    return figures
+
+
+def kept(bench, figures):
+    labels = LABELS.get(bench, {})
+    dropped = DROPPED.get(bench, set())
+    out = {}
+    for name, value in figures.items():
+        if name in labels:
+            out[labels[name]] = value
+        elif dropped != "all others" and name not in dropped:
+            out[name] = value
+    return out
+
+
+def run_point(point, jobs, signoff):
+    print(f"sizing: {point.name} {size_text(point.sizes)}", flush=True)
+    try:
+        root = prepare(point)
+    except (SizingError, OSError) as error:
+        point.failures.append(str(error))
+        return point
+
+    benches = dict(BENCHES)
+    if point.every_row:
+        benches.update(EVERY_ROW)
+    for bench, (config, corners, samples) in benches.items():
+        figures = run_bench(root, bench, config, corners, samples, jobs, signoff)
+        for corner in corners:
+            if corner not in figures:
+                point.failures.append(f"{bench} at {corner} printed no figure line (see {root / (bench + '.log')})")
+                continue
+            point.figures.setdefault(corner, {}).update(kept(bench, figures[corner]))
+    return point
+
+
+# Record
+
+def record_line(point, digest):
+    parts = [point.name, f"leaves={digest}", f"sizes{{{size_text(point.sizes)}}}"]
+    for corner in CORNERS + [CROSSING["name"]]:
+        if corner in point.figures:
+            values = " ".join(f"{name}={value:.4g}" for name, value in point.figures[corner].items())
+            parts.append(f"{corner}{{{values}}}")
+    if point.failures:
+        parts.append("failed{" + "; ".join(point.failures) + "}")
+    return " ".join(parts)
+
+
+def summary(point):
+    if point.failures and not point.figures:
+        return f"{point.name}: FAILED, {point.failures[0]}"
+    worst = []
+    for label, pick in (("gbw", min), ("spread", max), ("pm", min), ("gm", min), ("follow", max)):
+        values = [(figures[label], corner) for corner, figures in point.figures.items()
+                  if label in figures and corner in CORNERS]
+        if values:
+            value, corner = pick(values)
+            worst.append(f"{label} {value:.4g} {corner}")
+    crossing = point.figures.get(CROSSING["name"], {})
+    if "pm" in crossing:
+        worst.append(f"rc_low pm {crossing['pm']:.3g} gm {crossing['gm']:.3g}")
+    failed = f", {len(point.failures)} runs failed" if point.failures else ""
+    return f"{point.name}: " + ", ".join(worst) + failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools.sizing", description="Run sizing points and record their figures.")
+    parser.add_argument("names", nargs="*", help="points or sweeps to run (default every point of the table)")
+    parser.add_argument("--table", type=Path, default=TABLE, help=f"size table (default {TABLE})")
+    parser.add_argument("-j", "--jobs", type=int, default=6, help="simulations of one bench side by side (default 6)")
+    parser.add_argument("-p", "--points", type=int, default=1, help="points run side by side (default 1)")
+    parser.add_argument("--signoff", default="signoff", help="the sign-off command")
+    arguments = parser.parse_args(argv)
+
+    try:
+        points = read_table(arguments.table)
+    except (SizingError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"sizing: error: {error}", file=sys.stderr)
+        return 1
+    chosen = [point for name, point in points.items()
+              if not arguments.names or name in arguments.names or name.split(".")[0] in arguments.names]
+    if not chosen:
+        print(f"sizing: error: no point matches {' '.join(arguments.names)}", file=sys.stderr)
+        return 1
+
+    digest = leaves_digest()
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    if not RECORD.exists():
+        RECORD.write_text(
+            "# make sizing: one line a point, written by tools/sizing.py from tools/sizing.toml\n"
+            "# leaves: digest of the xschem leaves that the sizes were written into\n"
+            "# sizes: instance=W/L/nf, resistor=L, capacitor=W/L, as written into a copy of the leaves\n"
+            "# loop (schematic, five corners and ss_cold_rc_low): gbw MHz, spread, pm deg, gm dB,\n"
+            "#   gain (smallest at 1 kHz) dB, min_at and max_at mV, peak_lo and peak_hi (peak over the\n"
+            "#   plateau at 0.2 V and VDD-0.2 V), loss_lo and loss_hi (each plateau over its end),\n"
+            "#   loss_lo_mid and loss_hi_mid (mid-rail over each end), spread_inner (0.2 V to VDD-0.2 V)\n"
+            "# follow: largest ramp error mV and the input level in mV where it falls\n")
+
+    failed = 0
+    WORK.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.points) as pool:
+        runs = [pool.submit(run_point, point, arguments.jobs, arguments.signoff) for point in chosen]
+        for run in runs:
+            point = run.result()
+            with RECORD.open("a") as file:
+                file.write(record_line(point, digest) + "\n")
+            print(f"sizing: {summary(point)}", flush=True)
+            failed += bool(point.failures)
+
+    print(f"sizing: {len(chosen)} points recorded in {RECORD}, {failed} with failed runs")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
