@@ -27,12 +27,27 @@ tran 10n 85u 0 20n
 * largest error over both ramps
 let error = abs(v(out) - v(in))
 
-* Preset an impossible value: a failed meas leaves the vector as it was.
+* Preset impossible values: a failed meas leaves the vector as it was.
 let error_max = -1
+let error_time = -1
+let error_in = -1
 meas tran error_max max error from=5u to=85u
 if error_max >= 0
   let error_mv = error_max*1000
   print error_mv
+end
+
+* input level at the largest error
+meas tran error_time max_at error from=5u to=85u
+
+* Read v(in) only at a time inside the window: max_at over a window that
+* holds no point gives 0 and reports no failure.
+if error_time >= 5e-6
+  meas tran error_in find v(in) at=$&error_time
+  if error_in >= 0
+    let error_at_mv = error_in*1000
+    print error_at_mv
+  end
 end
 .endc
 

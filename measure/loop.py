@@ -61,6 +61,15 @@ class EndFigures:
     high_end_loss: float
 
 
+@dataclass
+class MidFigures:
+    gbw_mid_mhz: float
+    low_end_loss_mid: float
+    high_end_loss_mid: float
+    gbw_spread_inner: float
+    gbw_inner_min_mhz: float
+
+
 def interpolate(values, i, fraction):
     return values[i] + fraction * (values[i + 1] - values[i])
 
@@ -173,20 +182,13 @@ def grid_figures(results):
 
 def end_figures(results, vdd):
     """GBW at both ends of the input range, on the plateaus next to them and at the peak."""
-    ugf = {level: figures.ugf_hz for level, figures in results}
-    if not ugf:
-        raise LoopError("no loop-gain results")
-
-    def gbw_mhz(level):
-        if level not in ugf:
-            raise LoopError(f"input grid has no level at {level} mV, the GBW there is needed (VDD {vdd:g} V)")
-        return ugf[level] / 1e6
+    ugf = level_ugf(results)
 
     # Read the four levels and the peak
-    low_end = gbw_mhz(RANGE_MARGIN_MV)
-    low_plateau = gbw_mhz(PLATEAU_MARGIN_MV)
-    high_plateau = gbw_mhz(level_below_supply(vdd, PLATEAU_MARGIN_MV))
-    high_end = gbw_mhz(level_below_supply(vdd, RANGE_MARGIN_MV))
+    low_end = gbw_at_mhz(ugf, RANGE_MARGIN_MV, vdd)
+    low_plateau = gbw_at_mhz(ugf, PLATEAU_MARGIN_MV, vdd)
+    high_plateau = gbw_at_mhz(ugf, level_below_supply(vdd, PLATEAU_MARGIN_MV), vdd)
+    high_end = gbw_at_mhz(ugf, level_below_supply(vdd, RANGE_MARGIN_MV), vdd)
     peak = max(ugf.values()) / 1e6
 
     return EndFigures(
@@ -200,6 +202,61 @@ def end_figures(results, vdd):
         peak_over_high_plateau=peak / high_plateau,
         high_end_loss=high_plateau / high_end,
     )
+
+
+def mid_figures(results, vdd):
+    """GBW at mid-rail, each end's loss against it, and the spread between the plateau levels."""
+    ugf = level_ugf(results)
+    mid = gbw_mid_mhz(ugf, vdd)
+    low_end = gbw_at_mhz(ugf, RANGE_MARGIN_MV, vdd)
+    high_end = gbw_at_mhz(ugf, level_below_supply(vdd, RANGE_MARGIN_MV), vdd)
+
+    # Take every level from 0.2 V to VDD-0.2 V, both of which must be on the grid
+    low_plateau = PLATEAU_MARGIN_MV
+    high_plateau = level_below_supply(vdd, PLATEAU_MARGIN_MV)
+    for level in (low_plateau, high_plateau):
+        gbw_at_mhz(ugf, level, vdd)
+    inner = [value / 1e6 for level, value in ugf.items() if low_plateau <= level <= high_plateau]
+
+    return MidFigures(
+        gbw_mid_mhz=mid,
+        low_end_loss_mid=mid / low_end,
+        high_end_loss_mid=mid / high_end,
+        gbw_spread_inner=max(inner) / min(inner),
+        gbw_inner_min_mhz=min(inner),
+    )
+
+
+def level_ugf(results):
+    ugf = {level: figures.ugf_hz for level, figures in results}
+    if not ugf:
+        raise LoopError("no loop-gain results")
+    return ugf
+
+
+def gbw_at_mhz(ugf, level, vdd):
+    if level not in ugf:
+        raise LoopError(f"input grid has no level at {level} mV, the GBW there is needed (VDD {vdd:g} V)")
+    return ugf[level] / 1e6
+
+
+def gbw_mid_mhz(ugf, vdd):
+    """GBW at VDD/2, interpolated in input level between the grid levels around it."""
+    mid = vdd * 1000 / 2
+    below = [level for level in ugf if level <= mid + WHOLE_MV_TOLERANCE]
+    above = [level for level in ugf if level >= mid - WHOLE_MV_TOLERANCE]
+    if not below or not above or min(above) - max(below) > GRID_STEP_MV:
+        raise LoopError(
+            f"input grid has no levels at most {GRID_STEP_MV} mV apart around mid-rail {mid:.6g} mV, "
+            f"the GBW there is needed (VDD {vdd:g} V)"
+        )
+    lower, upper = max(below), min(above)
+
+    # Use the level itself where mid-rail is on the grid
+    if lower == upper:
+        return ugf[lower] / 1e6
+    fraction = (mid - lower) / (upper - lower)
+    return (ugf[lower] + fraction * (ugf[upper] - ugf[lower])) / 1e6
 
 
 def level_below_supply(vdd, margin_mv):
@@ -270,7 +327,7 @@ def measure_folder(folder, vdd):
             results.append((level, loop_figures(frequency, gain)))
         except LoopError as error:
             raise LoopError(f"{path}: {error}") from None
-    return grid_figures(results), end_figures(results, vdd)
+    return grid_figures(results), end_figures(results, vdd), mid_figures(results, vdd)
 
 
 def plain(value, digits=6):
@@ -286,7 +343,7 @@ def main(argv=None):
         folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise LoopError("no folder given and SIGNOFF_DIR is not set")
-        figures, ends = measure_folder(folder, supply_from_environment())
+        figures, ends, mids = measure_folder(folder, supply_from_environment())
     except (LoopError, WaveformError) as error:
         print(f"measure.loop: error: {error}", file=sys.stderr)
         return 1
@@ -313,6 +370,13 @@ def main(argv=None):
     print(f"low_end_loss = {plain(ends.low_end_loss)}")
     print(f"peak_over_high_plateau = {plain(ends.peak_over_high_plateau)}")
     print(f"high_end_loss = {plain(ends.high_end_loss)}")
+
+    # GBW against mid-rail and between the plateaus, read but not judged
+    print(f"gbw_mid_mhz = {plain(mids.gbw_mid_mhz)}")
+    print(f"low_end_loss_mid = {plain(mids.low_end_loss_mid)}")
+    print(f"high_end_loss_mid = {plain(mids.high_end_loss_mid)}")
+    print(f"gbw_spread_inner = {plain(mids.gbw_spread_inner)}")
+    print(f"gbw_inner_min_mhz = {plain(mids.gbw_inner_min_mhz)}")
     return 0
 
 

@@ -19,6 +19,7 @@ from measure.loop import (
     grid_figures,
     loop_figures,
     measure_folder,
+    mid_figures,
     supply_from_environment,
 )
 from measure.waveform import read_loop_gain
@@ -30,7 +31,8 @@ FIGURE_NAMES = [
     "gbw_min_mhz", "gbw_spread", "pm_min_deg", "gain_margin_db", "gbw_max_at_mv", "gbw_min_at_mv",
     "gain_min_db", "gain_min_at_mv", "gbw_peak_mhz", "gbw_low_end_mhz", "gbw_low_plateau_mhz",
     "gbw_high_plateau_mhz", "gbw_high_end_mhz", "peak_over_low_plateau", "low_end_loss",
-    "peak_over_high_plateau", "high_end_loss",
+    "peak_over_high_plateau", "high_end_loss", "gbw_mid_mhz", "low_end_loss_mid", "high_end_loss_mid",
+    "gbw_spread_inner", "gbw_inner_min_mhz",
 ]
 
 
@@ -422,6 +424,92 @@ def test_supply_from_environment_refuses(monkeypatch, value, message):
         supply_from_environment()
 
 
+# Mid-rail and inner levels
+
+def flat_results(levels, fixed_mhz):
+    """LoopFigures of 10 MHz GBW at every level, except the levels in fixed_mhz."""
+    return [(level, LoopFigures(fixed_mhz.get(level, 10.0) * 1e6, 60.0, 10.0, 80.0)) for level in levels]
+
+
+def uneven_mid_grid():
+    """The 20 mV grid for 1.8 V with 900 mV replaced by 895 mV and 915 mV."""
+    return sorted([level for level in grid(20) if level != 900] + [895, 915])
+
+
+@pytest.mark.parametrize("vdd, levels, fixed_mhz, mid_mhz", [
+    (1.8, grid(20), {880: 9.0, 900: 12.0, 920: 9.0}, 12.0),
+    (1.62, grid(20, 1520), {800: 9.0, 820: 12.0}, 10.5),
+    (1.98, grid(20, 1880), {980: 12.0, 1000: 9.0}, 10.5),
+    (1.8, uneven_mid_grid(), {895: 9.0, 915: 13.0}, 10.0),
+], ids=["on_grid", "between_rising", "between_falling", "uneven"])
+def test_mid_rail_gbw(vdd, levels, fixed_mhz, mid_mhz):
+    check_grid(levels, vdd)
+    figures = mid_figures(flat_results(levels, fixed_mhz), vdd)
+    assert figures.gbw_mid_mhz == pytest.approx(mid_mhz)
+
+
+@pytest.mark.parametrize("vdd, missing, message", [
+    (1.8, 900, "around mid-rail 900 mV"),
+    (1.62, 820, "around mid-rail 810 mV"),
+])
+def test_mid_rail_refuses_gap_around_it(vdd, missing, message):
+    levels = [level for level in grid(20, round(vdd * 1000) - 100) if level != missing]
+    with pytest.raises(LoopError, match=message):
+        mid_figures(flat_results(levels, {}), vdd)
+
+
+def inner_ugf(vdd, weak_side):
+    """Flat 10 MHz, with the weaker end and both inner extremes on one side of the range."""
+    top = round(vdd * 1000)
+
+    # GBW in MHz by distance from the rail, with 120 mV outside the inner range
+    weak = {100: 4.0, 120: 20.0, 200: 8.0, 400: 12.0}
+    strong = {100: 5.0, 200: 9.5}
+    if weak_side == "high":
+        weak, strong = strong, weak
+    fixed = dict(weak)
+    fixed.update({top - level: value for level, value in strong.items()})
+
+    def ugf(level):
+        return fixed.get(level, 10.0) * 1e6
+    return ugf
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+@pytest.mark.parametrize("weak_side, low_end_loss_mid, high_end_loss_mid", [
+    ("low", 2.5, 2.0),
+    ("high", 2.0, 2.5),
+])
+def test_mid_figures_known_values(vdd, weak_side, low_end_loss_mid, high_end_loss_mid):
+    ugf = inner_ugf(vdd, weak_side)
+    frequency = sweep()
+    levels = grid(20, round(vdd * 1000) - 100)
+    check_grid(levels, vdd)
+    results = [(level, loop_figures(frequency, family_gain(frequency, ugf(level)))) for level in levels]
+
+    figures = mid_figures(results, vdd)
+    assert figures.gbw_mid_mhz == pytest.approx(10.0, rel=0.005)
+    assert figures.low_end_loss_mid == pytest.approx(low_end_loss_mid, rel=0.005)
+    assert figures.high_end_loss_mid == pytest.approx(high_end_loss_mid, rel=0.005)
+    assert figures.gbw_spread_inner == pytest.approx(12.0 / 8.0, rel=0.005)
+    assert figures.gbw_inner_min_mhz == pytest.approx(8.0, rel=0.005)
+
+    # Show the whole range spreads further
+    assert grid_figures(results).gbw_spread == pytest.approx(20.0 / 4.0, rel=0.005)
+
+
+@pytest.mark.parametrize("levels, vdd, message", [
+    ([100] + list(range(110, 1691, 20)) + [1700], 1.8, "no level at 200 mV"),
+    (grid(20) + [1710], 1.81, "no level at 1610 mV"),
+    (list(range(101, 1882, 20)), 1.98, "no level at 100 mV"),
+    (grid(20), 1.8005, "is 1700.5 mV, not a whole-mV level"),
+])
+def test_mid_figures_refuse_levels_off_the_grid(levels, vdd, message):
+    check_grid(levels, vdd)
+    with pytest.raises(LoopError, match=message):
+        mid_figures(flat_results(levels, {}), vdd)
+
+
 # Command line
 
 def write_grid(folder, levels, ugf):
@@ -468,7 +556,7 @@ def test_command_prints_exactly_the_figures(grid_folder):
     assert all("e" not in line.split(" = ")[1] for line in lines)
 
     figures = parse_figures(result.stdout)
-    expected, ends = measure_folder(grid_folder, 1.8)
+    expected, ends, mids = measure_folder(grid_folder, 1.8)
     assert figures["gbw_min_mhz"] == pytest.approx(expected.gbw_min_mhz, rel=1e-5)
     assert figures["gbw_spread"] == pytest.approx(expected.gbw_spread, rel=1e-5)
     assert figures["pm_min_deg"] == pytest.approx(expected.pm_min_deg, rel=1e-5)
@@ -480,8 +568,8 @@ def test_command_prints_exactly_the_figures(grid_folder):
     assert figures["gbw_spread"] > 1.3
     assert "lower bound" in result.stderr
 
-    # Compare the range-end figures with the same results
-    for name, value in vars(ends).items():
+    # Compare the range-end and mid-rail figures with the same results
+    for name, value in (vars(ends) | vars(mids)).items():
         assert figures[name] == pytest.approx(value, rel=1e-5)
     assert figures["gbw_peak_mhz"] == pytest.approx(PEAK_MHZ, rel=0.005)
     assert figures["gbw_low_end_mhz"] == pytest.approx(peak_ugf(100) / 1e6, rel=0.005)
@@ -494,7 +582,18 @@ def test_command_prints_known_range_ends(tmp_path, ends, vdd):
     folder = write_grid(tmp_path / "run", grid(20, top - 100), ends_ugf(float(vdd), ends_mhz))
     result = run_loop([folder], vdd=vdd)
     assert result.returncode == 0, result.stderr
-    check_ends(parse_figures(result.stdout), ends_mhz, low_end_loss, high_end_loss)
+    figures = parse_figures(result.stdout)
+    check_ends(figures, ends_mhz, low_end_loss, high_end_loss)
+
+    # Check the mid-rail figures, with VDD/2 between two grid levels
+    low_end, low_plateau, high_plateau, high_end = ends_mhz
+    mid = top // 2
+    mid_mhz = (peak_ugf(mid - 10) + peak_ugf(mid + 10)) / 2e6
+    assert figures["gbw_mid_mhz"] == pytest.approx(mid_mhz, rel=0.005)
+    assert figures["low_end_loss_mid"] == pytest.approx(mid_mhz / low_end, rel=0.005)
+    assert figures["high_end_loss_mid"] == pytest.approx(mid_mhz / high_end, rel=0.005)
+    assert figures["gbw_inner_min_mhz"] == pytest.approx(min(low_plateau, high_plateau), rel=0.005)
+    assert figures["gbw_spread_inner"] == pytest.approx(PEAK_MHZ / min(low_plateau, high_plateau), rel=0.005)
 
 
 def test_command_fails_without_plateau_level(tmp_path):

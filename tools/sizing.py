@@ -18,7 +18,7 @@ RECORD = Path("runs/sizing.txt")
 LEAVES = Path("xschem")
 
 # Files that a point's copy of the project needs to netlist and simulate
-COPIED = ["xschem", "spice", "benches", "measure", "model", "signoff", "layout", "Makefile", "benches.mk"]
+COPIED = ["spice", "benches", "measure", "model", "signoff", "layout", "Makefile", "benches.mk"]
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 CROSSING = {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"}
@@ -28,6 +28,7 @@ CROSSING = {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62, "temp": -40,
 BENCHES = {
     "loop": ("follower", CORNERS + [CROSSING["name"]], 0),
     "follow": ("follower", CORNERS, 0),
+    "op_table": ("follower_schematic", CORNERS, 0),
 }
 EVERY_ROW = {
     "supply": ("follower", CORNERS, 0),
@@ -54,10 +55,16 @@ LABELS = {
     },
     "follow": {"error_mv": "follow", "error_at_mv": "follow_at"},
     "offset": {"low_mv": "offset_lo", "mid_mv": "offset_mid", "high_mv": "offset_hi"},
+    "op_table": {
+        "mo1_mid_id_ua": "idle", "mo1_high_margin_mv": "o1_hi_m", "mo2_low_margin_mv": "o2_lo_m",
+        "msrc2_mid_margin_mv": "src_m", "mcp2_mid_margin_mv": "casc_m", "mcp2_high_id_ua": "ab_hi",
+    },
 }
-DROPPED = {"loop": "all others", "follow": {"error_max"}}
+DROPPED = {"loop": "all others", "follow": {"error_max"}, "op_table": "all others"}
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+MORE = re.compile(r" and \d+ more$")
+LOG_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 SIZE_KEYS = {"transistor": ("W", "L", "nf"), "resistor": ("L",), "capacitor": ("W", "L")}
 
 
@@ -205,13 +212,15 @@ def prepare(point):
     if root.exists():
         shutil.rmtree(root)
     root.mkdir(parents=True)
-    for item in COPIED:
-        source = Path(item)
-        if source.is_dir():
-            shutil.copytree(source, root / item, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, root / item)
-    write_leaves(LEAVES, root / "xschem", point.sizes)
+    # Take the benches and measurement code as committed, so that work in
+    # progress on them does not leak into a point. The leaves are read as
+    # they stand, because a point's sizes are written over them.
+    archive = subprocess.run(["git", "archive", "HEAD", *COPIED], stdin=subprocess.DEVNULL, capture_output=True)
+    if archive.returncode != 0:
+        raise SizingError(f"git archive failed: {archive.stderr.decode(errors='replace').strip()}")
+    subprocess.run(["tar", "-x", "-C", str(root)], input=archive.stdout, check=True)
+    shutil.copytree(LEAVES, root / LEAVES)
+    write_leaves(LEAVES, root / LEAVES, point.sizes)
 
     for config in ("follower", "follower_schematic"):
         extra = corner_table(CROSSING) if config == "follower" else ""
@@ -240,7 +249,24 @@ def run_bench(root, bench, config, corners, samples, jobs, signoff):
     for line in result.stdout.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench:
-            figures[match.group(2)] = parse_figures(match.group(4))
+            corner = match.group(2)
+            # Read a line that signoff shortened from the corner's own log
+            if MORE.search(match.group(4)):
+                figures[corner] = log_figures(root / f"runs_{bench}" / "spec" / bench / corner / "run.log")
+            else:
+                figures[corner] = parse_figures(match.group(4))
+    return figures
+
+
+def log_figures(log):
+    """Every 'name = number' line of one run log."""
+    if not log.is_file():
+        raise SizingError(f"{log} is missing")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = LOG_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
     return figures
 
 
@@ -349,7 +375,10 @@ def main(argv=None):
             "#   gain (smallest at 1 kHz) dB, min_at and max_at mV, peak_lo and peak_hi (peak over the\n"
             "#   plateau at 0.2 V and VDD-0.2 V), loss_lo and loss_hi (each plateau over its end),\n"
             "#   loss_lo_mid and loss_hi_mid (mid-rail over each end), spread_inner (0.2 V to VDD-0.2 V)\n"
-            "# follow: largest ramp error mV and the input level in mV where it falls\n")
+            "# follow: largest ramp error mV and the input level in mV where it falls\n"
+            "# op_table: idle (O1 at mid-rail) uA, o1_hi_m and o2_lo_m (O1 at VDD-0.1 V, O2 at 0.1 V)\n"
+            "#   and src_m and casc_m (P summing source and cascode at mid-rail) as |Vds| less Vds,sat mV,\n"
+            "#   ab_hi (P cascode current at VDD-0.1 V) uA\n")
 
     failed = 0
     WORK.mkdir(parents=True, exist_ok=True)
