@@ -41,9 +41,15 @@ end
 meas tran error_time max_at error from=5u to=85u
 
 * Read v(in) only at a time inside the window: max_at over a window that
-* holds no point gives 0 and reports no failure.
+* holds no point gives 0 and reports no failure. Read it just before the
+* last point when the error peaks there, because find at the last point
+* fails as out of interval.
+let error_read = error_time
+if error_time >= 84.99e-6
+  let error_read = 84.99e-6
+end
 if error_time >= 5e-6
-  meas tran error_in find v(in) at=$&error_time
+  meas tran error_in find v(in) at=$&error_read
   if error_in >= 0
     let error_at_mv = error_in*1000
     print error_at_mv

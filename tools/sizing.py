@@ -97,9 +97,12 @@ def read_table(path):
         name = entry.get("name")
         if not name or name in points:
             raise SizingError(f"{path}: a point needs a name of its own ({name!r})")
+        if "base" in entry and entry["base"] not in points:
+            raise SizingError(f"{path}: point {name} has no base point {entry['base']!r}")
         base = points[entry["base"]].sizes if "base" in entry else {}
         sizes = dict(base)
         sizes.update(entry.get("sizes", {}))
+        check_sizes(name, sizes)
         points[name] = Point(name, sizes, entry.get("every_row", False), entry.get("note", ""))
 
     for entry in table.get("sweep", []):
@@ -115,6 +118,7 @@ def read_table(path):
                 raise SizingError(f"{path}: point {point_name} is defined twice")
             sizes = dict(base.sizes)
             sizes.update(change)
+            check_sizes(point_name, sizes)
             points[point_name] = Point(point_name, sizes, entry.get("every_row", False), entry.get("note", ""))
     return points
 
@@ -129,6 +133,13 @@ def expand_sweep(entry):
         keys = list(entry["grid"])
         return [dict(zip(keys, values)) for values in itertools.product(*(entry["grid"][key] for key in keys))]
     raise SizingError(f"sweep {entry['name']} has neither vary nor grid")
+
+
+def check_sizes(name, sizes):
+    for key, values in sizes.items():
+        if not isinstance(values, list) or not values or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+            raise SizingError(f"point {name}: {key} needs a list of numbers, not {values!r}")
 
 
 def size_text(sizes):
@@ -170,8 +181,8 @@ def set_size(leaves, name, values):
         raise SizingError(f"instance {name} is in {len(found)} leaves, one is needed")
     leaf, (start, end, symbol) = found[0]
     keys = SIZE_KEYS[kind_of(symbol)]
-    if len(values) != len(keys):
-        raise SizingError(f"{name} takes {'/'.join(keys)}, {len(values)} values were given")
+    if not isinstance(values, list) or len(values) != len(keys):
+        raise SizingError(f"{name} takes a list of {'/'.join(keys)}, {values!r} was given")
 
     block = leaves[leaf][start:end]
     for key, value in zip(keys, values):
@@ -245,17 +256,20 @@ def run_bench(root, bench, config, corners, samples, jobs, signoff):
     # A missed row makes signoff exit 1, so each run is judged by its figure line
     result = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (root / f"{bench}.log").write_text(result.stdout + result.stderr)
-    figures = {}
+    figures, errors = {}, {}
     for line in result.stdout.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench:
             corner = match.group(2)
-            # Read a line that signoff shortened from the corner's own log
-            if MORE.search(match.group(4)):
-                figures[corner] = log_figures(root / f"runs_{bench}" / "spec" / bench / corner / "run.log")
-            else:
-                figures[corner] = parse_figures(match.group(4))
-    return figures
+            try:
+                # Read a line that signoff shortened from the corner's own log
+                if MORE.search(match.group(4)):
+                    figures[corner] = log_figures(root / f"runs_{bench}" / "spec" / bench / corner / "run.log")
+                else:
+                    figures[corner] = parse_figures(match.group(4))
+            except (SizingError, OSError) as error:
+                errors[corner] = str(error)
+    return figures, errors
 
 
 def log_figures(log):
@@ -305,8 +319,11 @@ def run_point(point, jobs, signoff):
     if point.every_row:
         benches.update(EVERY_ROW)
     for bench, (config, corners, samples) in benches.items():
-        figures = run_bench(root, bench, config, corners, samples, jobs, signoff)
+        figures, errors = run_bench(root, bench, config, corners, samples, jobs, signoff)
         for corner in corners:
+            if corner in errors:
+                point.failures.append(f"{bench} at {corner}: {errors[corner]}")
+                continue
             if corner not in figures:
                 point.failures.append(f"{bench} at {corner} printed no figure line (see {root / (bench + '.log')})")
                 continue
