@@ -5,8 +5,8 @@
 # drain, gate, source and body nets, and the group that places it. The leaves
 # share no inner net name, so their nets keep their own names here.
 set devices {
-    XMN1         nfet_01v8_lvt  16    4     4    dn1      inn      cn       cn       pair_n
-    XMN2         nfet_01v8_lvt  16    4     4    dn2      inp      cn       cn       pair_n
+    XMN1         nfet_01v8_lvt  15    3     4    dn1      inn      cn       cn       pair_n
+    XMN2         nfet_01v8_lvt  15    3     4    dn2      inp      cn       cn       pair_n
     XMP1         pfet_01v8_lvt  48    2     8    dp1      inn      cp       cp       pair_p
     XMP2         pfet_01v8_lvt  48    2     8    dp2      inp      cp       cp       pair_p
     XMTAILN      nfet_01v8      36    0.5   6    cn       tailn    vss      vss      input_n
@@ -29,7 +29,7 @@ set devices {
     XMSWN_REP    nfet_01v8      10    0.5   1    switchn  switchn  sna      vss      bias_n
     XMCN_REP     nfet_01v8      2     0.5   1    cnx      cnx      vss      vss      bias_n
     XMFN_REP     nfet_01v8_lvt  2     0.5   1    floatn   floatn   fna      vss      bias_n
-    XMO2_REP     nfet_01v8_lvt  16    0.5   2    fna      fna      vss      vss      bias_n
+    XMO2_REP     nfet_01v8_lvt  32    0.5   4    fna      fna      vss      vss      bias_n
     XMTP_REF     pfet_01v8      50    0.5   5    tailp    tailp    vdd      vdd      tail_p
     XMSO_TN      pfet_01v8      50    0.5   5    tailn    tailp    vdd      vdd      tail_p
     XMSO_CN      pfet_01v8      25    0.5   5    cascn    tailp    vdd      vdd      tail_p
@@ -38,12 +38,12 @@ set devices {
     XMTP_REP     pfet_01v8      60    0.5   6    spa      tailp    vdd      vdd      tail_p
     XMSWP_REP    pfet_01v8      20    0.5   2    switchp  switchp  spa      vdd      misc_p
     XMCP_REP     pfet_01v8      5     0.5   1    cpx      cpx      vdd      vdd      misc_p
-    XMO1_REP     pfet_01v8_lvt  48    0.5   8    fpa      fpa      vdd      vdd      misc_p
-    XMSRC_REF    pfet_01v8      25    2     5    srcp     srcp     vdd      vdd      source_ref
+    XMO1_REP     pfet_01v8_lvt  50.4  0.5   8    fpa      fpa      vdd      vdd      misc_p
+    XMSRC_REF    pfet_01v8      23.25 1     5    srcp     srcp     vdd      vdd      source_ref
     XMFP_REP     pfet_01v8_lvt  4     0.35  1    floatp   floatp   fpa      fpa      float_rep
 
-    XMSRC1       pfet_01v8      100   2     20   dn1      srcp     vdd      vdd      source
-    XMSRC2       pfet_01v8      100   2     20   dn2      srcp     vdd      vdd      source
+    XMSRC1       pfet_01v8      100   1     20   dn1      srcp     vdd      vdd      source
+    XMSRC2       pfet_01v8      100   1     20   dn2      srcp     vdd      vdd      source
     XMCP1        pfet_01v8      40    0.5   4    x1       cascp    dn1      vdd      misc_p
     XMCP2        pfet_01v8      40    0.5   4    gp       cascp    dn2      vdd      misc_p
     XMFLP1       pfet_01v8_lvt  8     0.35  2    y1       floatp   x1       x1       float_p
@@ -52,33 +52,32 @@ set devices {
     XMABN        nfet_01v8_lvt  4     0.5   1    gp       floatn   gn       vss      sum_n
     XMCN1        nfet_01v8      20    0.5   4    y1       cascn    dp1      vss      sum_n
     XMCN2        nfet_01v8      20    0.5   4    gn       cascn    dp2      vss      sum_n
-    XMM1         nfet_01v8      50    2     10   dp1      y1       vss      vss      sum_mirror
-    XMM2         nfet_01v8      50    2     10   dp2      y1       vss      vss      sum_mirror
+    XMM1         nfet_01v8      94    1.5   10   dp1      y1       vss      vss      sum_mirror
+    XMM2         nfet_01v8      94    1.5   10   dp2      y1       vss      vss      sum_mirror
 
-    XMO1         pfet_01v8_lvt  120   0.5   24   out      gp       vdd      vdd      output_p
-    XMO2         nfet_01v8_lvt  20    0.5   4    out      gn       vss      vss      output_n
+    XMO1         pfet_01v8_lvt  180   0.5   36   out      gp       vdd      vdd      output_p
+    XMO2         nfet_01v8_lvt  40    0.5   8    out      gn       vss      vss      output_n
 }
 
 # Capacitors and resistors
 # A capacitor lists its top plate first. Resistor bodies lie on the substrate.
 set passives {
-    XC1          cap_mim_m3_1       {w 19.7 l 19.7}   gp       miller_p   miller_c
-    XC2          cap_mim_m3_1       {w 19.7 l 19.7}   gn       miller_n   miller_c
-    XR1          res_high_po_1p41   {l 20}        out      miller_p   miller_r
-    XR2          res_high_po_1p41   {l 20}        out      miller_n   miller_r
-    XRCP         res_high_po_0p35   {l 45}        cascp    cpx        bias_r
+    XC1          cap_mim_m3_1       {w 20.7 l 20.7}   gp       miller_p   miller_c
+    XC2          cap_mim_m3_1       {w 20.7 l 20.7}   gn       miller_n   miller_c
+    XR1          res_high_po_1p41   {l 16}        out      miller_p   miller_r
+    XR2          res_high_po_1p41   {l 16}        out      miller_n   miller_r
+    XRCP         res_high_po_0p35   {l 35}        cascp    cpx        bias_r
     XRCN         res_high_po_0p35   {l 32}        cnx      cascn      bias_r
 }
 
 # Matched groups
-# centroid: pairs of fingers of the devices in turn, mirrored about the
-#   middle, and a dummy finger at each end on the dummy net
-# interdigit: pairs of fingers of the devices in turn, each row starting with
-#   the next device
-# ratio: the fingers of a mirror in one row, with every member's centroid at
-#   the middle of the row
-# The members of a group are drawn at one finger width. Any other group gets
-# one strip of diffusion for each of its devices.
+# Each holds two devices of one model, L and finger width. The fourth field is
+# the net of a dummy finger at each end of every row, or "-" for none.
+# centroid: one row of pairs of fingers, mirrored about the middle
+# interdigit: alternating pairs of fingers, each row starting with the other
+#   device
+# ratio: the smaller device of a mirror between two halves of the larger
+# Any other group gets one strip of diffusion for each of its devices.
 set groups {
     pair_n      centroid    1   cn
     pair_p      centroid    1   cp
@@ -106,33 +105,31 @@ set floorplan {
     {
         {n_bias      psub   {bias_n}}
         {n_sum       psub   {sum_mirror}}
-        {r_miller    res    {miller_r}     2}
     }
     {
         {p_pair      nwell  {pair_p}}
-        {p_float     nwell  {float_p}}
-        {p_class_ab  nwell  {class_ab_p}}
-        {p_float_rep nwell  {float_rep}}
         {p_misc      nwell  {mirror_p misc_p}}
     }
     {
         {p_tail      nwell  {tail_p source_ref}}
         {p_out       nwell  {output_p}}
+        {p_float     nwell  {float_p}}
+        {p_class_ab  nwell  {class_ab_p}}
+        {p_float_rep nwell  {float_rep}}
     }
     {
         {p_source_0  nwell  {source/0}}
         {c_miller    cap    {miller_c}     2}
+        {r_miller    res    {miller_r}     2}
     }
     {
         {p_source_1  nwell  {source/1}}
     }
 }
 
-# Port order of follower_amp, the net of the substrate, and the supply that
-# ties the n-well ring round each deep n-well
+# Port order of follower_amp, and the net of the substrate
 set ports {inp inn out ibias vdd vss}
 set substrate vss
-set supply vdd
 
 # Wiring rules (um)
 set rule(track_width)   0.30
@@ -261,10 +258,10 @@ proc generate {device params} {
 }
 
 # Place a cell with its own origin at x y, on the 5 nm internal grid
-proc place {cell name orient x y} {
+proc place {cell name x y} {
     box 0um 0um 0um 0um
     select clear
-    getcell $cell $orient child 0 0 parent [expr {round($x * 200)}] [expr {round($y * 200)}]
+    getcell $cell child 0 0 parent [expr {round($x * 200)}] [expr {round($y * 200)}]
     identify $name
     select clear
 }
@@ -308,22 +305,58 @@ proc repeat {item count} {
     return $list
 }
 
-# Pairs of fingers of the devices in turn, units pairs of each in one row
-proc alternate {names units mirrored} {
-    set count [llength $names]
-    set order {}
-    if {$mirrored} {
-        set half {}
-        for {set i 0} {$i < $count * $units / 2} {incr i} {
-            lappend half [lindex $names [expr {$i % $count}]]
-        }
-        set order [concat $half [lreverse $half]]
-    } else {
-        for {set i 0} {$i < $units} {incr i} {lappend order {*}$names}
-    }
+# Two fingers for each entry
+proc doubled {order} {
     set fingers {}
-    foreach unit $order {lappend fingers $unit $unit}
+    foreach name $order {lappend fingers $name $name}
     return $fingers
+}
+
+# Rows of fingers of a matched group
+proc arrange {group} {
+    global device group_rule
+    set kind [dict get $group_rule $group kind]
+    set rows [dict get $group_rule $group rows]
+    set names [members $group]
+    if {[llength $names] != 2} {error "group $group needs two devices, has $names"}
+    lassign $names a b
+    set nfa [dict get $device $a nf]
+    set nfb [dict get $device $b nf]
+    set result {}
+    switch $kind {
+        centroid {
+            if {$rows != 1} {error "group $group: a common centroid has one row"}
+            if {$nfa != $nfb || $nfa % 4 != 0} {
+                error "group $group needs equal fingers in fours ($a $nfa, $b $nfb)"
+            }
+            set half {}
+            for {set i 0} {$i < $nfa / 2} {incr i} {
+                lappend half [expr {$i % 2 == 0 ? $a : $b}]
+            }
+            lappend result [doubled [concat $half [lreverse $half]]]
+        }
+        interdigit {
+            if {$nfa != $nfb || $nfa % (2 * $rows) != 0} {
+                error "group $group needs equal fingers in pairs on each of $rows rows ($a $nfa, $b $nfb)"
+            }
+            for {set r 0} {$r < $rows} {incr r} {
+                set order [expr {$r % 2 == 0 ? [list $a $b] : [list $b $a]}]
+                lappend result [doubled [concat {*}[repeat $order [expr {$nfa / (2 * $rows)}]]]]
+            }
+        }
+        ratio {
+            if {$rows != 1} {error "group $group: a ratio group has one row"}
+            if {$nfa > $nfb} {lassign [list $b $a $nfb $nfa] a b nfa nfb}
+            if {$nfb % 2 != 0} {error "group $group needs an even count of fingers for $b"}
+            lappend result [concat [repeat $b [expr {$nfb / 2}]] [repeat $a $nfa] \
+                [repeat $b [expr {$nfb / 2}]]]
+        }
+        default {error "group $group has an unknown arrangement $kind"}
+    }
+    if {[dict get $group_rule $group dummy] ne "-"} {
+        set result [lmap row $result {concat dummy $row dummy}]
+    }
+    return $result
 }
 
 # Smallest W or L of a finger that the kit's generator draws as asked
@@ -332,215 +365,6 @@ proc alternate {names units mirrored} {
 # stderr, which LVS would catch much later, so the script checks first.
 proc kit_minimum {type key} {
     return [dict get [sky130::sky130_fd_pr__${type}_defaults] $key]
-}
-
-# Finger width of a set of devices, and the fingers drawn for each
-#
-# Fingers that share a strip must be equally wide. Where the table gives the
-# members of a group different finger widths, they are cut into the widest
-# finger that divides every member's W, so a member may be drawn with more
-# fingers than its nf. LVS adds the W of parallel fingers, so it still matches.
-proc finger_plan {names} {
-    global device
-    set widths [lmap name $names {
-        expr {double([dict get $device $name w]) / [dict get $device $name nf]}
-    }]
-    set counts [dict create]
-    if {[tcl::mathfunc::max {*}$widths] - [tcl::mathfunc::min {*}$widths] < 0.001} {
-        foreach name $names {dict set counts $name [dict get $device $name nf]}
-        return [list [lindex $widths 0] $counts]
-    }
-
-    # Cut the narrowest member into more fingers until every W divides
-    set narrowest [lindex [lsort -real -index 1 [lmap name $names width $widths {
-        list $name $width
-    }]] 0 0]
-    set total [dict get $device $narrowest w]
-    set wmin [kit_minimum [dict get $device $narrowest type] wmin]
-    for {set n [dict get $device $narrowest nf]} {1} {incr n} {
-        set unit [expr {double($total) / $n}]
-        if {$unit < $wmin} {
-            error "devices $names have no common finger width of at least $wmin um"
-        }
-        if {abs($unit * 200 - round($unit * 200)) > 1e-6} {continue}
-        set fits 1
-        foreach name $names {
-            set count [expr {[dict get $device $name w] / $unit}]
-            if {abs($count - round($count)) > 1e-6} {set fits 0; break}
-            dict set counts $name [expr {int(round($count))}]
-        }
-        if {$fits} {break}
-    }
-    puts [format "layout: %s drawn at a common finger width of %.3f um, %s" \
-        [join $names /] $unit [join [dict values $counts] :]]
-    return [list $unit $counts]
-}
-
-# Rows of fingers of a matched group
-proc arrange {group} {
-    global device group_rule
-    set rule [dict get $group_rule $group]
-    set kind [dict get $rule kind]
-    set rows [dict get $rule rows]
-    set names [members $group]
-    lassign [finger_plan $names] unit counts
-    set result {}
-    switch $kind {
-        centroid - interdigit {
-            if {[llength $names] < 2} {error "group $group needs two devices or more, has $names"}
-            if {[llength [lsort -unique [dict values $counts]]] != 1} {
-                error "group $group needs equal fingers, has $counts"
-            }
-            set nf [lindex [dict values $counts] 0]
-            if {$nf % (2 * $rows) != 0} {error "group $group needs fingers in pairs on each of $rows rows"}
-            set units [expr {$nf / (2 * $rows)}]
-            for {set r 0} {$r < $rows} {incr r} {
-                if {$rows == 1 && $units % 2 == 0} {
-                    set row [alternate $names $units 1]
-                } elseif {$kind eq "centroid" && $rows == 1} {
-                    error "group $group needs a multiple of 4 fingers for a common centroid"
-                } else {
-                    # Start each row with the next device
-                    set k [expr {$r % [llength $names]}]
-                    set row [alternate [concat [lrange $names $k end] [lrange $names 0 [expr {$k - 1}]]] $units 0]
-                }
-                lappend result $row
-            }
-        }
-        ratio {
-            if {[llength $names] < 2} {error "group $group needs two devices or more, has $names"}
-            if {$rows != 1} {error "group $group: a ratio group has one row"}
-            lappend result [ratio_row $group $names $counts]
-        }
-        default {error "group $group has an unknown arrangement $kind"}
-    }
-    if {[dict get $rule dummy] ne "-"} {
-        set padded {}
-        foreach row $result {lappend padded [concat dummy $row dummy]}
-        set result $padded
-    }
-    return [list $unit $result]
-}
-
-# One row of a mirror, with every member's centroid in the middle
-#
-# The members share their source, so fingers come in pairs about a drain
-# column, and only the two end fingers may stand alone. Each way of cutting
-# the row into such slots is searched for the assignment whose worst centroid
-# lies nearest the middle, and then for the one with the fewest neighbouring
-# slots of one member.
-proc ratio_row {group names counts} {
-    global slot_search
-    set total [tcl::mathop::+ {*}[dict values $counts]]
-
-    # Slots of each cut: first finger and size
-    set cuts {}
-    set pairs {}
-    for {set i 0} {$i + 1 < $total} {incr i 2} {lappend pairs [list $i 2]}
-    if {$total % 2 == 0} {
-        lappend cuts $pairs
-        set inner {}
-        for {set i 1} {$i + 1 < $total - 1} {incr i 2} {lappend inner [list $i 2]}
-        lappend cuts [concat [list {0 1}] $inner [list [list [expr {$total - 1}] 1]]]
-    } else {
-        lappend cuts [concat $pairs [list [list [expr {$total - 1}] 1]]]
-        set inner {}
-        for {set i 1} {$i + 1 < $total} {incr i 2} {lappend inner [list $i 2]}
-        lappend cuts [concat [list {0 1}] $inner]
-    }
-
-    set slot_search [dict create best "" cost "" nodes 0 target [expr {($total - 1) / 2.0}]]
-    foreach cut $cuts {
-        dict set slot_search limit [expr {[dict get $slot_search nodes] + 100000}]
-
-        # Fill from both ends towards the middle
-        set order {}
-        set lo 0
-        set hi [expr {[llength $cut] - 1}]
-        while {$lo <= $hi} {
-            lappend order [concat [lindex $cut $lo] $lo]
-            if {$hi != $lo} {lappend order [concat [lindex $cut $hi] $hi]}
-            incr lo; incr hi -1
-        }
-        set moments [dict create]
-        foreach name $names {dict set moments $name 0.0}
-        place_slots $order 0 $counts $counts $moments [dict create] 0
-    }
-    if {[dict get $slot_search best] eq ""} {error "group $group: no row of paired fingers holds $counts"}
-
-    set row [repeat - $total]
-    dict for {slot name} [dict get $slot_search best] {
-        lassign $slot start size
-        for {set i 0} {$i < $size} {incr i} {lset row [expr {$start + $i}] $name}
-    }
-    lassign [dict get $slot_search cost] worst neighbours
-    puts [format "layout: %s has every centroid within %.2f fingers of the middle, %d neighbouring slots alike, %d branches searched" \
-        $group $worst $neighbours [dict get $slot_search nodes]]
-    return $row
-}
-
-# Branch of the slot search
-#
-# The worst centroid offset is bounded by the span of the slots still open,
-# and the count of neighbours only grows, so a branch that cannot beat the
-# best row is left. Each cut stops after 100,000 branches with the best row
-# found, so that a large mirror cannot stall the build.
-proc place_slots {order index counts left moments chosen neighbours} {
-    global slot_search
-    if {[dict get $slot_search nodes] >= [dict get $slot_search limit]} {return}
-    dict incr slot_search nodes
-    set target [dict get $slot_search target]
-    set best [dict get $slot_search cost]
-
-    # Bound the worst offset
-    if {$index < [llength $order]} {
-        set open [lrange $order $index end]
-        set low [tcl::mathfunc::min {*}[lmap slot $open {lindex $slot 0}]]
-        set high [tcl::mathfunc::max {*}[lmap slot $open {expr {[lindex $slot 0] + [lindex $slot 1] - 1}}]]
-    } else {
-        set low 0; set high 0
-    }
-    set worst 0.0
-    dict for {name count} $counts {
-        set r [dict get $left $name]
-        set m [dict get $moments $name]
-        set near [expr {($m + $r * $low) / $count}]
-        set far [expr {($m + $r * $high) / $count}]
-        set offset [expr {$target < $near ? $near - $target : ($target > $far ? $target - $far : 0.0)}]
-        set worst [expr {max($worst, $offset)}]
-    }
-    set worst [expr {round($worst * 1e6) / 1e6}]
-    if {$best ne "" && ($worst > [lindex $best 0] ||
-        ($worst == [lindex $best 0] && $neighbours >= [lindex $best 1]))} {
-        return
-    }
-    if {$index == [llength $order]} {
-        dict set slot_search cost [list $worst $neighbours]
-        dict set slot_search best $chosen
-        return
-    }
-
-    # Try first the members with the most fingers left, which keeps the
-    # smallest member, the mirror's input, towards the middle
-    lassign [lindex $order $index] start size position
-    set centre [expr {$start + ($size - 1) / 2.0}]
-    set candidates [lsort -integer -decreasing -index 1 [lmap name [dict keys $counts] {
-        list $name [dict get $left $name]
-    }]]
-    set beside {}
-    dict for {slot name} $chosen {
-        if {abs([lindex $slot 2] - $position) == 1} {lappend beside $name}
-    }
-    foreach candidate $candidates {
-        set name [lindex $candidate 0]
-        set r [dict get $left $name]
-        if {$r < $size} {continue}
-        place_slots $order [expr {$index + 1}] $counts \
-            [dict replace $left $name [expr {$r - $size}]] \
-            [dict replace $moments $name [expr {[dict get $moments $name] + $size * $centre}]] \
-            [dict replace $chosen [list $start $size $position] $name] \
-            [expr {$neighbours + [llength [lsearch -all -exact $beside $name]]}]
-    }
 }
 
 # Net of each contact column, from the left
@@ -587,30 +411,32 @@ proc strips_of {ref} {
     set strips {}
     if {[dict exists $group_rule $ref]} {
         set dummy [dict get $group_rule $ref dummy]
-        lassign [arrange $ref] unit rows
+        set rows [arrange $ref]
         for {set r 0} {$r < [llength $rows]} {incr r} {
             if {$row_index ne "" && $r != $row_index} {continue}
-            lappend strips [make_strip ${ref}_$r [lindex $rows $r] $dummy $unit]
+            lappend strips [make_strip ${ref}_$r [lindex $rows $r] $dummy]
         }
     } else {
         foreach name [members $ref] {
-            lassign [finger_plan [list $name]] unit counts
-            lappend strips [make_strip $name [repeat $name [dict get $counts $name]] - $unit]
+            lappend strips [make_strip $name [repeat $name [dict get $device $name nf]] -]
         }
     }
     return $strips
 }
 
 # One kit device with a finger for each entry, and its contacts read back
-proc make_strip {name fingers dummy unit} {
+proc make_strip {name fingers dummy} {
     global device
     set model [lsearch -inline -not -exact $fingers dummy]
     set type [dict get $device $model type]
     set l [dict get $device $model l]
+    set unit [expr {double([dict get $device $model w]) / [dict get $device $model nf]}]
     foreach finger [lsort -unique $fingers] {
         if {$finger eq "dummy"} {continue}
-        if {[dict get $device $finger type] ne $type || [dict get $device $finger l] != $l} {
-            error "strip $name mixes $finger and $model, which differ in type or L"
+        set a [dict get $device $finger]
+        if {[dict get $a type] ne $type || [dict get $a l] != $l ||
+            abs(double([dict get $a w]) / [dict get $a nf] - $unit) > 0.001} {
+            error "strip $name mixes $finger and $model, which differ in type, L or finger width"
         }
     }
     set gates {}
@@ -618,13 +444,18 @@ proc make_strip {name fingers dummy unit} {
         lappend gates [expr {$finger eq "dummy" ? $dummy : [dict get $device $finger g]}]
     }
 
-    # Draw gate contacts on top only, so that sources and drains leave below
+    # Check the finger against the grid and the generator's minimum
     set finger_width [grid $unit]
+    if {abs($finger_width - $unit) > 1e-6} {
+        error "strip $name has fingers of W $unit um, off the 5 nm grid"
+    }
     foreach {key value} [list wmin $finger_width lmin $l] {
         if {$value < [kit_minimum $type $key]} {
             error "strip $name has fingers of W $finger_width and L $l, under the kit's $key of [kit_minimum $type $key] um"
         }
     }
+
+    # Draw gate contacts on top only, so that sources and drains leave below
     set params [list w $finger_width l $l nf [llength $fingers] guard 0 topc 1 botc 0 \
         full_metal 1 viasrc 100 viadrn 100 viagate 100]
     set cell [generate sky130_fd_pr__$type $params]
@@ -665,7 +496,7 @@ proc shift {rect dx dy} {
 }
 
 proc plan_island {entry} {
-    global rule device substrate supply
+    global rule device substrate
     lassign $entry name kind refs
     set items {}
     set bodies {}
@@ -694,7 +525,7 @@ proc plan_island {entry} {
                     set dx [grid [expr {$cursor - $bx0}]]
                     set dy [grid [expr {-$top}]]
                     lappend items [dict create kind mos cell [dict get $strip cell] \
-                        name [dict get $strip name] orient 0 x $dx y $dy \
+                        name [dict get $strip name] x $dx y $dy \
                         bbox [shift [dict get $strip bbox] $dx $dy]]
                     foreach column [dict get $strip columns] net [dict get $strip nets] {
                         lassign $column x y0 y1
@@ -710,8 +541,8 @@ proc plan_island {entry} {
         }
         res {
             foreach ref $refs {
-                foreach name [members $ref passive] {
-                    lassign [plan_resistor $name $cursor] item item_exits width
+                foreach member [members $ref passive] {
+                    lassign [plan_resistor $member $cursor] item item_exits width
                     lappend items $item
                     lappend exits {*}$item_exits
                     set cursor [expr {$cursor + $width + $rule(res_gap)}]
@@ -720,8 +551,8 @@ proc plan_island {entry} {
         }
         cap {
             foreach ref $refs {
-                foreach name [members $ref passive] {
-                    lassign [plan_capacitor $name $cursor] item item_exits width
+                foreach member [members $ref passive] {
+                    lassign [plan_capacitor $member $cursor] item item_exits width
                     lappend items $item
                     lappend exits {*}$item_exits
                     set cursor [expr {$cursor + $width + $rule(cap_gap)}]
@@ -730,11 +561,6 @@ proc plan_island {entry} {
         }
         default {error "island $name has an unknown kind $kind"}
     }
-    if {$items eq ""} {
-        puts "layout: island $name holds nothing and is left out"
-        return ""
-    }
-
     # One body for each ring
     switch $kind {
         psub - res {lappend bodies $substrate}
@@ -755,7 +581,7 @@ proc plan_island {entry} {
             lappend exits {*}[ring_exits $ring $body]
         }
         iso {
-            # Tie the n-well ring over the deep n-well edge to the supply
+            # Tie the n-well ring over the deep n-well edge to vdd
             set ring [grid_rect [grow $content $rule(ring_x) $rule(ring_y)]]
             set dnwell [grid_rect [grow $ring [expr {0.085 + $rule(iso_gap) + 1.03}]]]
             dict set island ring $ring
@@ -763,8 +589,8 @@ proc plan_island {entry} {
             set outline [grow $dnwell 0.5]
             lappend exits {*}[ring_exits $ring $body]
             lassign $dnwell x0 y0 x1 y1
-            lappend exits [list down $supply [expr {$x0 - 0.03}] [expr {$y0 + 1.0}] m1]
-            lappend exits [list down $supply [expr {$x1 + 0.03}] [expr {$y0 + 1.0}] m1]
+            lappend exits [list down vdd [expr {$x0 - 0.03}] [expr {$y0 + 1.0}] m1]
+            lappend exits [list down vdd [expr {$x1 + 0.03}] [expr {$y0 + 1.0}] m1]
         }
         res {
             set ring [grid_rect [grow $content $rule(res_ring)]]
@@ -778,6 +604,8 @@ proc plan_island {entry} {
     }
     dict set island outline $outline
     dict set island exits $exits
+    lassign $outline ox0 oy0 ox1 oy1
+    puts [format "layout: island %s is %.1f x %.1f um" $name [expr {$ox1 - $ox0}] [expr {$oy1 - $oy0}]]
     return $island
 }
 
@@ -804,7 +632,7 @@ proc plan_resistor {name cursor} {
     }]]
     if {[llength $ends] != 2} {error "resistor $name: the generator drew [llength $ends] ends"}
     set x [grid [expr {$cursor - $bx0}]]
-    set item [dict create kind passive cell $cell name $name orient 0 x $x y 0 \
+    set item [dict create kind passive cell $cell name $name x $x y 0 \
         bbox [list [expr {$x + $bx0}] $by0 [expr {$x + $bx1}] $by1]]
     set exits [list [list up [dict get $row plus] $x [lindex $ends 1 1] m1] \
         [list down [dict get $row minus] $x [lindex $ends 0 1] m1]]
@@ -828,7 +656,7 @@ proc plan_capacitor {name cursor} {
     set x [grid [expr {$cursor + $half_w}]]
     set top_x [expr {$x - 0.73}]
     set via_y [expr {-$l / 2.0 - 1.9}]
-    set item [dict create kind cap cell $cell name $name orient 0 x $x y 0 \
+    set item [dict create kind cap cell $cell name $name x $x y 0 \
         top_x $top_x via_y $via_y top_y [expr {-$l / 2.0 + 0.6}] \
         bbox [list [expr {$x - $half_w}] [expr {$via_y - 0.3}] [expr {$x + $half_w}] $half_l]]
     set exits [list [list down [dict get $row plus] $top_x $via_y m3] \
@@ -861,7 +689,6 @@ proc plan_bands {} {
         set x 0.0
         foreach entry $band_entry {
             set island [plan_island $entry]
-            if {$island eq ""} {continue}
             set span [expr {[llength $entry] > 3 ? [lindex $entry 3] : 1}]
             if {$b + $span > $count} {error "island [lindex $entry 0] spans past the top band"}
             dict set island first $b
@@ -968,10 +795,8 @@ proc draw_ring {ring tap contact well} {
     }
 
     # Well to 0.18 um past the tap
-    if {$well ne ""} {
-        set g [expr {$h + 0.18}]
-        paint_rect $well [expr {$x0 - $g}] [expr {$y0 - $g}] [expr {$x1 + $g}] [expr {$y1 + $g}]
-    }
+    set g [expr {$h + 0.18}]
+    paint_rect $well [expr {$x0 - $g}] [expr {$y0 - $g}] [expr {$x1 + $g}] [expr {$y1 + $g}]
 }
 
 proc draw_island {island} {
@@ -1004,7 +829,7 @@ proc draw_island {island} {
     foreach item [dict get $island items] {
         set x [expr {[dict get $item x] + $dx}]
         set y [expr {[dict get $item y] + $dy}]
-        place [dict get $item cell] [dict get $item name] [dict get $item orient] $x $y
+        place [dict get $item cell] [dict get $item name] $x $y
         if {[dict get $item kind] eq "cap"} {
             set tx [expr {[dict get $item top_x] + $dx}]
             set ty [expr {[dict get $item via_y] + $dy}]
@@ -1062,7 +887,7 @@ proc check_floorplan {} {
         if {$ref ni $used} {error "the floorplan does not place $ref"}
     }
     foreach ref $used {
-        if {$ref ni $wanted} {puts "layout: floorplan entry $ref holds nothing now"}
+        if {$ref ni $wanted} {error "the floorplan places $ref, which holds nothing"}
     }
 }
 
@@ -1214,21 +1039,14 @@ proc main {} {
     }
     puts "layout: [dict size $trunks] trunks drawn"
 
-    # Ports on the trunks, or on the track where a net has no trunk
+    # Ports at the middle of their trunks
     set index 0
     foreach net $ports {
         incr index
-        if {[dict exists $trunks $net]} {
-            lassign [dict get $trunks $net] x y
-            set layer metal3
-        } else {
-            set channel [lindex [dict get $channels $net] 0]
-            set x [lindex [dict get $uses [list $channel $net]] 0]
-            set y [dict get $track_y $channel $net]
-            set layer metal2
-        }
+        if {![dict exists $trunks $net]} {error "port $net has no trunk"}
+        lassign [dict get $trunks $net] x y
         box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-        label $net c $layer
+        label $net c metal3
         port make $index
     }
 
