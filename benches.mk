@@ -30,7 +30,9 @@ model-report: all
 
 # Sizing points of tools/sizing.toml, a record line each in runs/sizing.txt.
 # POINTS names points or sweeps, and every point of the table runs without it.
+# SIZING_FLAGS=--every-row adds the benches of every row.
 SIZING_JOBS ?= 6
 SIZING_POINTS ?= 1
+SIZING_FLAGS ?=
 sizing: $(NETLISTS)
-	@$(PYTHON) -m tools.sizing $(POINTS) -j $(SIZING_JOBS) -p $(SIZING_POINTS) --signoff $(SIGNOFF)
+	@$(PYTHON) -m tools.sizing $(POINTS) -j $(SIZING_JOBS) -p $(SIZING_POINTS) $(SIZING_FLAGS) --signoff $(SIGNOFF)

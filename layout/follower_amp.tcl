@@ -64,8 +64,8 @@ set devices {
 set passives {
     XC1          cap_mim_m3_1       {w 20.7 l 20.7}   gp       miller_p   miller_c
     XC2          cap_mim_m3_1       {w 20.7 l 20.7}   gn       miller_n   miller_c
-    XR1          res_high_po_1p41   {l 16}        out      miller_p   miller_r
-    XR2          res_high_po_1p41   {l 16}        out      miller_n   miller_r
+    XR1          res_high_po_1p41   {l 18}        out      miller_p   miller_r
+    XR2          res_high_po_1p41   {l 18}        out      miller_n   miller_r
     XRCP         res_high_po_0p35   {l 35}        cascp    cpx        bias_r
     XRCN         res_high_po_0p35   {l 32}        cnx      cascn      bias_r
 }

@@ -367,6 +367,7 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, default=TABLE, help=f"size table (default {TABLE})")
     parser.add_argument("-j", "--jobs", type=int, default=6, help="simulations of one bench side by side (default 6)")
     parser.add_argument("-p", "--points", type=int, default=1, help="points run side by side (default 1)")
+    parser.add_argument("--every-row", action="store_true", help="run the benches of every row at each point")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
     arguments = parser.parse_args(argv)
 
@@ -377,6 +378,8 @@ def main(argv=None):
         return 1
     chosen = [point for name, point in points.items()
               if not arguments.names or name in arguments.names or name.split(".")[0] in arguments.names]
+    for point in chosen:
+        point.every_row = point.every_row or arguments.every_row
     if not chosen:
         print(f"sizing: error: no point matches {' '.join(arguments.names)}", file=sys.stderr)
         return 1

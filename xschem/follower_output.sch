@@ -8,9 +8,9 @@ T {Follower class-AB output stage} 60 -700 0 0 0.5 0.5 {}
 T {wide for idle current and gm at the top end} 620 -420 0 0 0.25 0.25 {layer=8}
 T {wide for a low saturation voltage at the low end} 620 -220 0 0 0.25 0.25 {layer=8}
 T {0.86 pF Miller, GBW spent from the margin of the wider O2} 1080 -520 0 0 0.25 0.25 {layer=8}
-T {3.9 kOhm, above 1/gm of O1, lower spread and more gain margin than 4.8 kOhm} 1080 -400 0 0 0.25 0.25 {layer=8}
+T {4.3 kOhm, above 1/gm of O1, phase margin at ss_cold with res and cap low} 1080 -400 0 0 0.25 0.25 {layer=8}
 T {0.86 pF Miller, matches C1} 1080 -220 0 0 0.25 0.25 {layer=8}
-T {3.9 kOhm, above 1/gm of O2, matches R1} 1080 -100 0 0 0.25 0.25 {layer=8}
+T {4.3 kOhm, above 1/gm of O2, matches R1} 1080 -100 0 0 0.25 0.25 {layer=8}
 N 420 -430 420 -460 {lab=vdd}
 N 420 -400 560 -400 {lab=vdd}
 N 380 -400 340 -400 {lab=gp}
@@ -65,13 +65,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -380 0 0 {name=R1
-L=16
+L=18
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C2 model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -80 0 0 {name=R2
-L=16
+L=18
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
