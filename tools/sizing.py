@@ -60,10 +60,11 @@ LABELS = {
         "msrc2_mid_margin_mv": "src_m", "mcp2_mid_margin_mv": "casc_m", "mcp2_high_id_ua": "ab_hi",
     },
 }
-DROPPED = {"loop": "all others", "follow": {"error_max"}, "op_table": "all others"}
+DROPPED = {"loop": "all others", "follow": {"error_max", "error_time", "error_in"}, "op_table": "all others"}
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 MORE = re.compile(r" and \d+ more$")
+SAMPLES = re.compile(r"[-+0-9.eE]+\.\.[-+0-9.eE]+\(sigma ([-+0-9.eE]+)\)")
 LOG_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 SIZE_KEYS = {"transistor": ("W", "L", "nf"), "resistor": ("L",), "capacitor": ("W", "L")}
 
@@ -285,11 +286,13 @@ def log_figures(log):
 
 
 def parse_figures(text):
+    """Figures of one line, a mismatch run giving its range and sigma."""
     figures = {}
     for item in text.split(", "):
         name, _, value = item.partition("=")
+        spread = SAMPLES.fullmatch(value)
         try:
-            figures[name] = float(value)
+            figures[name] = float(spread.group(1) if spread else value)
         except ValueError:
             raise SizingError(f"unreadable figure '{item}'") from None
     return figures
@@ -307,7 +310,7 @@ def kept(bench, figures):
     return out
 
 
-def run_point(point, jobs, signoff):
+def run_point(point, jobs, signoff, offset_samples=0):
     print(f"sizing: {point.name} {size_text(point.sizes)}", flush=True)
     try:
         root = prepare(point)
@@ -318,6 +321,8 @@ def run_point(point, jobs, signoff):
     benches = dict(BENCHES)
     if point.every_row:
         benches.update(EVERY_ROW)
+    if offset_samples:
+        benches["offset"] = ("follower", ["tt"], offset_samples)
     for bench, (config, corners, samples) in benches.items():
         figures, errors = run_bench(root, bench, config, corners, samples, jobs, signoff)
         for corner in corners:
@@ -368,6 +373,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=6, help="simulations of one bench side by side (default 6)")
     parser.add_argument("-p", "--points", type=int, default=1, help="points run side by side (default 1)")
     parser.add_argument("--every-row", action="store_true", help="run the benches of every row at each point")
+    parser.add_argument("--offset-samples", type=int, default=0,
+                        help="add the offset bench at tt with this many mismatch samples")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
     arguments = parser.parse_args(argv)
 
@@ -403,7 +410,8 @@ def main(argv=None):
     failed = 0
     WORK.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.points) as pool:
-        runs = [pool.submit(run_point, point, arguments.jobs, arguments.signoff) for point in chosen]
+        runs = [pool.submit(run_point, point, arguments.jobs, arguments.signoff, arguments.offset_samples)
+                for point in chosen]
         for run in runs:
             point = run.result()
             with RECORD.open("a") as file:

@@ -22,12 +22,12 @@ T {N tail gate, 10/12 of MTAILN, away from the ibias pin} 1620 -2260 0 0 0.25 0.
 T {10 uA copy of the reference} 2520 -2260 0 0 0.25 0.25 {layer=8}
 T {1:4.3 of the summing sources} 2520 -2460 0 0 0.25 0.25 {layer=8}
 T {P cascode at 1:8} 720 -1740 0 0 0.25 0.25 {layer=8}
-T {about 33 kOhm, 0.16 V across the summing sources, room for the P cascode} 720 -1540 0 0 0.25 0.25 {layer=8}
+T {about 37 kOhm, 0.19 V across the summing sources} 720 -1540 0 0 0.25 0.25 {layer=8}
 T {5 uA copy of the reference} 720 -1340 0 0 0.25 0.25 {layer=8}
 T {5 uA copy of the P reference} 1620 -1740 0 0 0.25 0.25 {layer=8}
 T {about 30 kOhm, 0.15 V across the summing mirror, keeps the P pair saturated at the low end} 1620 -1540 0 0 0.25 0.25 {layer=8}
 T {N cascode at 1:10} 1620 -1340 0 0 0.25 0.25 {layer=8}
-T {O1 replica at 1:3.6, sets the idle current} 2520 -1740 0 0 0.25 0.25 {layer=8}
+T {O1 replica at 1:3, sets the idle current} 2520 -1740 0 0 0.25 0.25 {layer=8}
 T {floating P at 1:2, body on source} 2520 -1540 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the reference} 2520 -1340 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the P reference} 720 -1020 0 0 0.25 0.25 {layer=8}
@@ -234,8 +234,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -2440 0 0 {name=MSRC_REF
-W=23.25
-L=1
+W=46.5
+L=2
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -262,7 +262,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 -1520 0 0 {name=RCP
-L=35
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -314,9 +314,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1720 0 0 {name=MO1_REP
-W=50.4
+W=60
 L=0.5
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,9 +328,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1520 0 0 {name=MFP_REP
-W=4
+W=12
 L=0.35
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -370,9 +370,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -800 0 0 {name=MFN_REP
-W=2
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -385,7 +385,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MO2_REP
 W=32
-L=0.5
+L=0.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

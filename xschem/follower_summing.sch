@@ -11,14 +11,14 @@ T {Floating current source} 440 -1240 0 0 0.4 0.4 {}
 T {Class-AB control} 1340 -1240 0 0 0.4 0.4 {}
 T {N cascodes} 440 -800 0 0 0.4 0.4 {}
 T {Summing mirror} 440 -560 0 0 0.4 0.4 {}
-T {43 uA at L = 1 um, less capacitance on dn at the same current} 720 -1620 0 0 0.25 0.25 {layer=8}
+T {43 uA at L = 2 um, sets the summing sources' offset share} 720 -1620 0 0 0.25 0.25 {layer=8}
 T {matches MSRC1} 1620 -1620 0 0 0.25 0.25 {layer=8}
 T {P cascode, about 0.1 V Vds,sat} 720 -1380 0 0 0.25 0.25 {layer=8}
 T {matches MCP1} 1620 -1380 0 0 0.25 0.25 {layer=8}
 T {floating source, copies MABP so both branches match} 720 -1140 0 0 0.25 0.25 {layer=8}
 T {floating source, copies MABN} 720 -940 0 0 0.25 0.25 {layer=8}
-T {class-AB control, about 20 uA, body on source} 1620 -1140 0 0 0.25 0.25 {layer=8}
-T {class-AB control, about 15 uA} 1620 -940 0 0 0.25 0.25 {layer=8}
+T {wide, holds its gm from gate to gate at the range ends, body on source} 1620 -1140 0 0 0.25 0.25 {layer=8}
+T {wide, as MABP} 1620 -940 0 0 0.25 0.25 {layer=8}
 T {N cascode, about 0.1 V Vds,sat} 720 -700 0 0 0.25 0.25 {layer=8}
 T {matches MCN1} 1620 -700 0 0 0.25 0.25 {layer=8}
 T {wide at L = 1.5 um for a low dp, the largest gain in phase margin} 720 -460 0 0 0.25 0.25 {layer=8}
@@ -85,8 +85,8 @@ C {devices/opin.sym} 80 -1400 0 0 {name=p11 lab=gn}
 C {devices/iopin.sym} 80 -1370 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} 80 -1340 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=MSRC1
-W=100
-L=1
+W=200
+L=2
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -99,8 +99,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1600 0 0 {name=MSRC2
-W=100
-L=1
+W=200
+L=2
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -141,9 +141,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -1120 0 0 {name=MFLP1
-W=8
+W=24
 L=0.35
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,9 +155,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -920 0 0 {name=MFLN1
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,9 +169,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1120 0 0 {name=MABP
-W=8
+W=24
 L=0.35
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,9 +183,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -920 0 0 {name=MABN
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
