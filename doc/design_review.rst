@@ -5,9 +5,12 @@ The plan of the follower was reviewed before any circuit was designed, by
 working concrete cases through it by hand. The table keeps each fault that
 was shown, its fix and the run that now covers it. A second reading of the
 plan added case S1. Cases L1 to L7 come from a review of the first working
-circuit, V1 to V5 from a review of the revised headroom plan, and W1 to
-W5 from a review of the range-end plan after the core was drawn. Where a
-row says "open", the case is listed in ``signoff/pending``.
+circuit, V1 to V5 from a review of the revised headroom plan, W1 to W5
+from a review of the range-end plan after the core was drawn, and X1 to
+X4, X8 and X10 to X12 from the review of the range ends after the sizing
+sweeps. Where a row says "open", the case is listed in
+``signoff/pending``. ``make sizing`` keeps every sweep point named below in
+``runs/sizing.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +312,81 @@ row says "open", the case is listed in ``signoff/pending``.
        loads: sources at 200/2 and P cascodes at 120/0.5 each cost 0.4 to
        0.7 dB, so neither was kept. Not run on an extracted core, because no
        new core was drawn.
+   * - X1
+     - A steady idle current over the corners (floating devices and
+       replicas at L = 1 um) lowers O1's idle \|Vgs\| at fs_hot to 150 mV,
+       puts the P stack 212 mV into triode and lifts the spread to 2.09.
+     - high
+     - The steady idle current is withdrawn as a target. The idle current
+       at ff_hot and fs_hot is left where the room above gp needs it.
+     - ``make sizing`` sweeps c2 and floor: floating P devices at L = 0.5 um
+       lower the idle current at fs_hot from 102 uA to 31 to 81 uA, and every
+       such point raises the ramp error at fs_hot (5.8 to 45 mV against
+       3.1). The kept leaves keep L = 0.35 um, with 102 uA at fs_hot in
+       ``make op-table``.
+   * - X2
+     - The floors of W3 implied 1.3 at fs_hot by sizing, but three sweeps
+       reached 1.45 and 1.46 at ff_hot and fs_hot at best with every other
+       row held, because both ends bind at once.
+     - high
+     - The third sweep's point is centred for the ramp error and the
+       margins, and the front of spread against the other rows is recorded.
+     - ``make sizing``, with the front in the design failures document
+       ("The spread at the fast-pfet hot corners on the full core"). Open.
+   * - X3
+     - Scaling the input gm with the Miller capacitors lowers the gain
+       margin at the fixed 2 pF load and raises the spread.
+     - medium
+     - Current is not used as a margin lever. The crossing's margin comes
+       from C1, C2 and R1, R2.
+     - ``make sizing`` sweep centre (C1 and C2 at 20.2 to 21.2 um, R1 and R2
+       at L = 14 to 18 um): R1 and R2 at 18 um raise the ss_cold crossing
+       with res and cap low from 56.1 to 57.8 deg on the schematic, and
+       ``make crossings`` gives the extracted figure.
+   * - X4
+     - Notes read fs as a fast nfet. In this kit fs is a slow nfet with a
+       fast pfet, and the lvt pfet is faster there than at ff.
+     - medium
+     - Documents name a corner by its measured devices, and the P-stack
+       problem is placed at the fast-pfet hot corners, ff_hot and fs_hot.
+     - The diode runs of the review. The project's new row
+       ``gbw_spread_slow_pfet`` is named for the slow-pfet corners, ss_cold
+       and sf_hot.
+   * - X8
+     - The plan declared the spread out of reach with a top loss of 1.25
+       or more times a peak of 1.04, which is 1.30 and meets the limit.
+     - high
+     - No ``out_of_reach``. The full core is run at the floor analysis's
+       sizings, and a row of the project's own holds the spread at ss_cold
+       and sf_hot.
+     - ``make sizing`` sweeps o2, o1, c1, c2 and floor, recorded in the
+       design failures document. Row ``gbw_spread_slow_pfet`` in
+       ``signoff/follower.toml``. The locked row stays open.
+   * - X10
+     - The follow row was thought to need the P stack's room at the range
+       ends, but the largest ramp error sits at the P-side hand-over near a
+       0.4 V input.
+     - high
+     - The follow row is judged by its own bench, not by the room above gp.
+     - The ``follow`` bench prints the input level of its largest error
+       (``error_at_mv``). On the extracted core it is 405 mV at fs_hot and
+       344 mV at ff_hot, at the P-side hand-over.
+   * - X11
+     - End losses measured against the plateaus were multiplied by the
+       peak over each plateau, which counts the output stage twice.
+     - medium
+     - Each end's loss is also measured against mid-rail.
+     - The ``loop`` bench prints ``low_end_loss_mid`` and
+       ``high_end_loss_mid`` beside the plateau losses, and the spread over
+       0.2 V to VDD-0.2 V (``gbw_spread_inner``), with tests of the
+       measurement code.
+   * - X12
+     - A share-compensation leg restores the class-AB branch current at the
+       top but pushes the P summing source and cascode into triode, so the
+       spread at fs_hot rises from 1.45 to 1.65 with its strength.
+     - medium
+     - Not used.
+     - The review's sweep of the leg's strength. It was not rerun, because
+       the leg is not in the leaves. Raising the summing current instead
+       (sweep c2) shows the same trade: the class-AB current at the top
+       rises from 21 to 33 uA and the spread at fs_hot from 1.45 to 1.83.

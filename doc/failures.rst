@@ -2,11 +2,13 @@ Design failures
 ===============
 
 Each failure met while the follower was designed is kept here with its
-cause and its fix. Figures come from ngspice runs, at the corner named, of
-design copies of the leaf netlists without the estimated wire loads, with a
-loop sweep, an operating-point listing and 20 or 30 mismatch samples. Those
-scripts were design aids and are not part of the project. The sign-off
-figures of the kept circuit are in the datasheet.
+cause and its fix. The earlier figures come from ngspice runs, at the
+corner named, of design copies of the leaf netlists without the estimated
+wire loads, with a loop sweep, an operating-point listing and 20 or 30
+mismatch samples. Those scripts were design aids and are not part of the
+project. From the centring onwards every point is a ``make sizing`` run,
+kept as a line in ``runs/sizing.txt``. The sign-off figures of the kept
+circuit are in the datasheet.
 
 GBW collapse at the range ends
 ------------------------------
@@ -490,3 +492,251 @@ N plateau and an O2 near saturation at once, and every attempt above that
 moved one of them lost the GBW, phase margin or gain margin of the locked
 rows. The best spread reached at fs_hot is 1.54 (O1 120/0.75, with a gain
 margin of 8.75 dB at ff_hot), and the drawn circuit's is 1.64.
+
+Centring from the sweeps
+------------------------
+
+``make sizing`` (``tools/sizing.py``, with its points in
+``tools/sizing.toml``) writes each size set into a copy of the leaves, runs
+the loop bench at the five corners and at ss_cold with res and cap low, the
+follow and op_table benches at every corner, and appends one line a point
+to ``runs/sizing.txt``, misses and failed runs included. Points can add
+the offset bench (``--offset-samples``) or the benches of every row
+(``--every-row``). The record holds 272 lines from 22 sweeps, all on the
+schematic. Each line names the leaves it was written over by a digest,
+which changed each time a point was written into the leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 50
+
+   * - Sweep
+     - Points
+     - What it varied
+   * - F1, leaves
+     - 7
+     - the review's centring point over the drawn leaves, and the leaves
+       after each point was written in (every row at three of them)
+   * - o2, o1, c1, c2
+     - 73
+     - O2 at L = 0.15 um, O1 width, length and replica ratio, the summing
+       current and the floating P length (the output stage first)
+   * - centre
+     - 18
+     - C1 and C2, R1 and R2 and the O1 replica around F1
+   * - floor
+     - 25
+     - the floor analysis's sizings, below
+   * - offset, centre2, centre3
+     - 29
+     - summing sources, summing mirror and pairs for offset, with R1, R2,
+       C1 and C2 (100 mismatch samples each)
+   * - o2l, o2w, o2draw
+     - 24
+     - O2 at L = 0.25 to 0.5 um and 40 to 120 um wide
+   * - float, wide, final
+     - 69
+     - the floating class-AB pair and its copies at up to three and four
+       times, with the summing sources, O2's length and the Miller network
+   * - top, top2, pairs, mirror, miller
+     - 26
+     - summing current, P cascode bias, pair widths, steering mirror ratio
+       and the Miller capacitors on the last point
+
+F1 was confirmed first. Written over the drawn leaves it gives the plan's
+figures within 1% (GBW 9.10 MHz at fs_hot, spread 1.218 at tt, 1.446 at
+fs_hot), except the ramp error at fs_hot, which reads 3.14 mV against
+3.52. R1 and R2 at L = 18 um (centre.11) then lifted the ss_cold crossing
+with res and cap low from 56.1 to 57.8 deg, because F1 on the extracted
+core gave 54.4 deg and 9.90 dB there.
+
+That point (F2) was drawn, and ``signoff run signoff/follower.toml`` on
+its extracted core failed the locked offset rows: 4.38, 4.41 and 3.64 mV
+(30 samples) at 0.2 V, mid-rail and VDD-0.2 V. Over 200 samples the same
+core gives 3.41, 3.18 and 2.61 mV, so its 30 fixed seeds read high, but
+the sigma itself had grown from the drawn core's 2.64 mV with the summing
+sources at L = 1 um. The offset sweep found the cause. The summing sources'
+share falls with their length and not with their width (100/1.5 and
+150/1.5 um give 2.72 and 2.75 mV at 0.2 V, 100/2 and 200/2 um give 2.55
+and 2.60), while the summing mirror at L = 2 um and a wider N pair change
+it by less than 0.2 mV and cost margin. The sources went to 200/2 um, the
+width holding their saturation voltage.
+
+The longer sources cost GBW and the crossing, which the output stage gave
+back. O2 at L = 0.25 um (o2l) is within 10 mV of saturation with 0.1 V
+across it at ff_hot and fs_hot, against 41 to 51 mV in triode at
+L = 0.5 um, and lowers the low-end loss from 1.33 to 1.39 to 1.16 to 1.22.
+Unlike L = 0.15 um it keeps the output stage's gain, so the ramp error
+falls as well. The floating class-AB pair and its copies at three (P) and
+four (N) times their width (float) raise the GBW at fs_hot from 9.8 to
+10.1 MHz and lower the ramp error, because the pair's gm carries the
+signal from one output gate to the other at the range ends. C1 and C2 at
+22.7 um and R1 and R2 at L = 20 um then spend that GBW on the crossing.
+The kept point (miller.1) on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 10 10 10 12
+
+   * - Corner
+     - GBW min (MHz)
+     - Spread
+     - PM (deg)
+     - GM (dB)
+     - Follow (mV)
+     - Idle O1 (uA)
+   * - tt
+     - 12.97
+     - 1.234
+     - 79.3
+     - 12.48
+     - 0.57
+     - 53
+   * - ss_cold
+     - 12.75
+     - 1.237
+     - 77.8
+     - 12.39
+     - 0.50
+     - 25
+   * - ff_hot
+     - 11.72
+     - 1.345
+     - 76.6
+     - 12.54
+     - 1.19
+     - 124
+   * - sf_hot
+     - 9.74
+     - 1.264
+     - 82.9
+     - 13.33
+     - 0.75
+     - 45
+   * - fs_hot
+     - 8.86
+     - 1.329
+     - 87.2
+     - 11.78
+     - 1.81
+     - 106
+   * - ss_cold, res and cap low
+     - 14.90
+     - 1.204
+     - 62.8
+     - 11.49
+     -
+     -
+
+It meets every centring target on the schematic: GBW at least 8.8 MHz,
+phase margin at least 58 deg, gain margin at least 11 dB, ramp error at
+most 4 mV, spread at most 1.25 at tt and ss_cold and 1.3 at sf_hot, and
+the crossing at 55 deg and 10 dB. With every row (``make sizing
+SIZING_FLAGS=--every-row POINTS=leaves``) it has offset sigmas of 2.72,
+2.22 and 1.65 mV (30 samples), an overlap of 85 mV at ss_cold, 244 uA at
+tt, a settling time of 166 ns at fs_hot and supply rejection at 10 kHz of
+53.0 dB at fs_hot. Its largest ramp error falls at the 0.1 V end at
+fs_hot and near 1.39 V at ff_hot. The GBW at fs_hot meets its target by
+0.6%, which is where the Miller capacitors stop.
+
+The spread at the fast-pfet hot corners on the full core
+--------------------------------------------------------
+
+The floor analysis of the review put the spread at ff_hot and fs_hot at
+1.24 to 1.37 with a perfectly flat input stage, in a reduced loop of the
+output devices alone. The floor sweep ran its best sizings on the full
+core: O2 at 40 and 80/0.15, O1 at 120/0.5, 120/0.75 and 240/0.75 with its
+replica at 1:1.5 and 1:2.5, the floating P devices and their replica at
+L = 0.5 um, and the summing reference at 23.25 and 18.6 um, which holds the
+class-AB current at the top at 21 or 27 uA. The idle current at fs_hot
+came to 31 to 65 uA, against 106 uA on the kept point. The lowest spreads
+at the hot corners over the whole record are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 9 9 9 9 32
+
+   * - Point
+     - ff_hot
+     - fs_hot
+     - sf_hot
+     - Follow, worst (mV)
+     - PM min (deg)
+     - What else it misses
+   * - floor.10
+     - 1.474
+     - 1.236
+     - 1.292
+     - 30.6, fs_hot
+     - 44.8
+     - GM 9.90 dB, GBW 8.01 MHz, crossing 35.5 deg, spread 1.295 at tt
+   * - pairs.9
+     - 1.298
+     - 1.334
+     - 1.263
+     - 1.49, fs_hot
+     - 65.4
+     - GM 9.84 dB, crossing 51.7 deg and 8.27 dB, spread 1.331 at tt and
+       1.401 at ss_cold
+   * - pairs.5
+     - 1.320
+     - 1.325
+     - 1.241
+     - 1.58, fs_hot
+     - 70.2
+     - crossing 55.8 deg and 9.41 dB, spread 1.278 at tt and 1.327 at
+       ss_cold
+   * - kept, miller.1
+     - 1.345
+     - 1.329
+     - 1.264
+     - 1.81, fs_hot
+     - 76.6
+     - nothing but the locked spread row
+
+Each end's loss can be brought down on its own, but the levers fight:
+
+- The low end follows O2 at a 0.1 V input. O2 at L = 0.25 um brings the
+  low-end loss to 1.17 to 1.25, and shorter O2 does not lower it further
+  but costs the output stage's gain (at L = 0.15 um the ramp error reaches
+  4.6 to 7.7 mV at fs_hot, and up to 45 mV with a low idle current).
+- The top end follows the class-AB current left at the top after the N
+  pair takes its four tails from the summing sources. Raising the summing
+  current from 43 to 55 and 65 uA holds it at 27 and 33 uA and lowers the
+  top loss from 1.28 to 1.18 to 1.25, but the P summing source and
+  cascode go 50 to 70 and 150 to 160 mV into triode at fs_hot, so the N
+  plateau drops and the peak over it rises from 1.09 to 1.27 to 1.63
+  (sweeps c2 and top). This is the first-stage loading that the reduced
+  loop leaves out: with the P stack in triode, part of the N pair's signal
+  current is lost in the summing source. O1's width does not move the top
+  loss at a given idle current (1.27 to 1.30 from 180 to 400 um).
+- A low idle current at fs_hot (31 to 45 uA) brings fs_hot to 1.24 to
+  1.31, because both output devices then saturate nearer the rails. The
+  same sizing gives ff_hot 1.47 to 1.53, where the top loss rises to 1.37
+  to 1.41 with O1 at L = 0.75 um, and it takes the P stack's room, so the
+  ramp error peaks at the N-side hand-over (1.10 to 1.15 V) at 19 to
+  37 mV, and the phase margin at ss_cold and the crossing collapse.
+- Wider pairs (pairs.5, pairs.9) lower both hot corners to 1.30 to 1.33,
+  because the pairs move towards weak inversion, where the four tails of
+  the range ends give more than twice the gm of mid-rail. The same shift
+  deepens the dip at mid-rail at tt and ss_cold (1.28 to 1.40), and the
+  larger gm at the fixed 2 pF load takes the gain margin below 10 dB at
+  the crossing. A steering mirror above 1:3 lifts the hand-over peak with
+  the plateaus and gains nothing (mirror).
+
+Measured against mid-rail (X11), the kept point loses 1.10 and 1.14 at
+the two ends at ff_hot and 1.10 at each end at fs_hot, and its spread over
+0.2 V to VDD-0.2 V is 1.19 and 1.20, so the last 100 mV at each rail cost
+it 1.14 and 1.10 at those corners (schematic).
+
+Whether the floor exceeds 1.3: with a flat input stage it does not, and
+on the full core each hot corner reaches 1.3 on its own (fs_hot 1.24 at
+floor.10, ff_hot 1.298 at pairs.9). No point holds both fast-pfet hot
+corners at 1.3 or below, and none holds either of them together with the
+spread at tt and ss_cold, the gain margin and the crossing. Over these
+sweeps, the full core's floor at ff_hot and fs_hot together, with the
+other rows held, is 1.33 to 1.35. That is a finding over the points run,
+not a proof, so the locked row stays open in ``signoff/pending`` with its
+best extracted figure and without ``out_of_reach``. The spread at ss_cold
+and sf_hot, where it is met, is held by the project's row
+``gbw_spread_slow_pfet``.

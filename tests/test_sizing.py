@@ -114,72 +114,33 @@ def test_point_with_missing_base_is_refused(tmp_path):
 
 # Leaf editing
 
-OUTPUT_LEAF = """\
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MO1
-W=180
-L=0.5
-nf=36
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MO1_REP
-W=50.42
-L=0.5
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 -380 0 0 {name=R1
-L=16
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 420 -460 0 1 {name=p6 lab=vdd}
-"""
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
-INPUT_LEAF = """\
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MN1
-W=20
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-"""
+
+def transistor(symbol, x, y, name, w, l, nf, model):
+    """A transistor instance as xschem writes it, with the kit symbol's junction expressions."""
+    return (
+        f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\n"
+        f"W={w}\nL={l}\nnf={nf}\nmult=1\n"
+        "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
+        "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+        "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
+        "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+        "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
+        f"sa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}\n"
+    )
+
+
+OUTPUT_LEAF = (
+    HEADER
+    + transistor("pfet_01v8_lvt", 400, -400, "MO1", 180, 0.5, 36, "pfet_01v8_lvt")
+    + transistor("pfet_01v8_lvt", 700, -400, "MO1_REP", 50.42, 0.5, 8, "pfet_01v8_lvt")
+    + "C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=20.7 L=20.7 MF=1 spiceprefix=X}\n"
+    + "C {sky130_fd_pr/res_high_po_1p41.sym} 960 -380 0 0 {name=R1\nL=16\nmodel=res_high_po_1p41\nspiceprefix=X\nmult=1}\n"
+    + "C {devices/lab_pin.sym} 420 -460 0 1 {name=p6 lab=vdd}\n"
+)
+
+INPUT_LEAF = HEADER + transistor("nfet_01v8_lvt", 300, -300, "MN1", 20, 1, 4, "nfet_01v8_lvt")
 
 R1_BLOCK = "{name=R1\nL=16\nmodel=res_high_po_1p41\nspiceprefix=X\nmult=1}"
 
@@ -452,3 +413,8 @@ def test_point_without_figures():
     assert sizing.record_line(point, DIGEST) == (
         f"o2.1 leaves={DIGEST} sizes{{}} failed{{netlists of o2.1 failed: no leaf}}")
     assert sizing.summary(point) == "o2.1: FAILED, netlists of o2.1 failed: no leaf"
+
+
+def test_parse_figures_takes_the_sigma_of_a_mismatch_run():
+    figures = sizing.parse_figures("low_mv=-7.3366..7.7321(sigma 3.21), mid_mv=-6.1..5.9(sigma 2.96)")
+    assert figures == {"low_mv": 3.21, "mid_mv": 2.96}

@@ -12,6 +12,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from doc.op_table import TableError, read_figures
+from tools.crossings import corner_table
+
 TABLE = Path("tools/sizing.toml")
 WORK = Path("build/sizing")
 RECORD = Path("runs/sizing.txt")
@@ -65,7 +68,6 @@ DROPPED = {"loop": "all others", "follow": {"error_max", "error_time", "error_in
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 MORE = re.compile(r" and \d+ more$")
 SAMPLES = re.compile(r"[-+0-9.eE]+\.\.[-+0-9.eE]+\(sigma ([-+0-9.eE]+)\)")
-LOG_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 SIZE_KEYS = {"transistor": ("W", "L", "nf"), "resistor": ("L",), "capacitor": ("W", "L")}
 
 
@@ -211,13 +213,6 @@ def leaves_digest():
 
 # Runs
 
-def corner_table(corner):
-    lines = ["[[corner]]"]
-    for key, value in corner.items():
-        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
-    return "\n".join(lines)
-
-
 def prepare(point):
     """A copy of the project with the point's leaves, its netlists and configurations."""
     root = WORK / point.name
@@ -275,14 +270,10 @@ def run_bench(root, bench, config, corners, samples, jobs, signoff):
 
 def log_figures(log):
     """Every 'name = number' line of one run log."""
-    if not log.is_file():
-        raise SizingError(f"{log} is missing")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = LOG_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    try:
+        return read_figures(log)
+    except TableError as error:
+        raise SizingError(str(error)) from None
 
 
 def parse_figures(text):
