@@ -28,8 +28,8 @@ set devices {
     XMTN_REP     nfet_01v8      36    0.5   6    sna      tailn    vss      vss      bias_n
     XMSWN_REP    nfet_01v8      10    0.5   1    switchn  switchn  sna      vss      bias_n
     XMCN_REP     nfet_01v8      2     0.5   1    cnx      cnx      vss      vss      bias_n
-    XMFN_REP     nfet_01v8_lvt  2     0.5   1    floatn   floatn   fna      vss      bias_n
-    XMO2_REP     nfet_01v8_lvt  32    0.5   4    fna      fna      vss      vss      bias_n
+    XMFN_REP     nfet_01v8_lvt  8     0.5   2    floatn   floatn   fna      vss      bias_n
+    XMO2_REP     nfet_01v8_lvt  32    0.25  4    fna      fna      vss      vss      bias_n
     XMTP_REF     pfet_01v8      50    0.5   5    tailp    tailp    vdd      vdd      tail_p
     XMSO_TN      pfet_01v8      50    0.5   5    tailn    tailp    vdd      vdd      tail_p
     XMSO_CN      pfet_01v8      25    0.5   5    cascn    tailp    vdd      vdd      tail_p
@@ -38,35 +38,35 @@ set devices {
     XMTP_REP     pfet_01v8      60    0.5   6    spa      tailp    vdd      vdd      tail_p
     XMSWP_REP    pfet_01v8      20    0.5   2    switchp  switchp  spa      vdd      misc_p
     XMCP_REP     pfet_01v8      5     0.5   1    cpx      cpx      vdd      vdd      misc_p
-    XMO1_REP     pfet_01v8_lvt  50.4  0.5   8    fpa      fpa      vdd      vdd      misc_p
-    XMSRC_REF    pfet_01v8      23.25 1     5    srcp     srcp     vdd      vdd      source_ref
-    XMFP_REP     pfet_01v8_lvt  4     0.35  1    floatp   floatp   fpa      fpa      float_rep
+    XMO1_REP     pfet_01v8_lvt  60    0.5   10   fpa      fpa      vdd      vdd      misc_p
+    XMSRC_REF    pfet_01v8      46.5  2     5    srcp     srcp     vdd      vdd      source_ref
+    XMFP_REP     pfet_01v8_lvt  12    0.35  3    floatp   floatp   fpa      fpa      float_rep
 
-    XMSRC1       pfet_01v8      100   1     20   dn1      srcp     vdd      vdd      source
-    XMSRC2       pfet_01v8      100   1     20   dn2      srcp     vdd      vdd      source
+    XMSRC1       pfet_01v8      200   2     20   dn1      srcp     vdd      vdd      source
+    XMSRC2       pfet_01v8      200   2     20   dn2      srcp     vdd      vdd      source
     XMCP1        pfet_01v8      40    0.5   4    x1       cascp    dn1      vdd      misc_p
     XMCP2        pfet_01v8      40    0.5   4    gp       cascp    dn2      vdd      misc_p
-    XMFLP1       pfet_01v8_lvt  8     0.35  2    y1       floatp   x1       x1       float_p
-    XMFLN1       nfet_01v8_lvt  4     0.5   1    x1       floatn   y1       vss      sum_n
-    XMABP        pfet_01v8_lvt  8     0.35  2    gn       floatp   gp       gp       class_ab_p
-    XMABN        nfet_01v8_lvt  4     0.5   1    gp       floatn   gn       vss      sum_n
+    XMFLP1       pfet_01v8_lvt  24    0.35  6    y1       floatp   x1       x1       float_p
+    XMFLN1       nfet_01v8_lvt  16    0.5   4    x1       floatn   y1       vss      sum_n
+    XMABP        pfet_01v8_lvt  24    0.35  6    gn       floatp   gp       gp       class_ab_p
+    XMABN        nfet_01v8_lvt  16    0.5   4    gp       floatn   gn       vss      sum_n
     XMCN1        nfet_01v8      20    0.5   4    y1       cascn    dp1      vss      sum_n
     XMCN2        nfet_01v8      20    0.5   4    gn       cascn    dp2      vss      sum_n
     XMM1         nfet_01v8      94    1.5   10   dp1      y1       vss      vss      sum_mirror
     XMM2         nfet_01v8      94    1.5   10   dp2      y1       vss      vss      sum_mirror
 
     XMO1         pfet_01v8_lvt  180   0.5   36   out      gp       vdd      vdd      output_p
-    XMO2         nfet_01v8_lvt  40    0.5   8    out      gn       vss      vss      output_n
+    XMO2         nfet_01v8_lvt  40    0.25  8    out      gn       vss      vss      output_n
 }
 
 # Capacitors and resistors
 # A capacitor lists its top plate first. Resistor bodies lie on the substrate.
 set passives {
-    XC1          cap_mim_m3_1       {w 20.7 l 20.7}   gp       miller_p   miller_c
-    XC2          cap_mim_m3_1       {w 20.7 l 20.7}   gn       miller_n   miller_c
-    XR1          res_high_po_1p41   {l 18}        out      miller_p   miller_r
-    XR2          res_high_po_1p41   {l 18}        out      miller_n   miller_r
-    XRCP         res_high_po_0p35   {l 35}        cascp    cpx        bias_r
+    XC1          cap_mim_m3_1       {w 22.7 l 22.7}   gp       miller_p   miller_c
+    XC2          cap_mim_m3_1       {w 22.7 l 22.7}   gn       miller_n   miller_c
+    XR1          res_high_po_1p41   {l 20}        out      miller_p   miller_r
+    XR2          res_high_po_1p41   {l 20}        out      miller_n   miller_r
+    XRCP         res_high_po_0p35   {l 40}        cascp    cpx        bias_r
     XRCN         res_high_po_0p35   {l 32}        cnx      cascn      bias_r
 }
 
@@ -367,6 +367,16 @@ proc kit_minimum {type key} {
     return [dict get [sky130::sky130_fd_pr__${type}_defaults] $key]
 }
 
+# Shortest L at which the gate contacts of neighbouring fingers fit in a row
+#
+# The contact poly of one finger must keep poly spacing from the next, and
+# fingers sit L plus twice the gate to diffusion contact distance apart.
+proc row_contact_lmin {} {
+    set rules $sky130::ruleset
+    return [grid [expr {[dict get $rules contact_size] + 2 * [dict get $rules poly_surround] +
+        [dict get $rules poly_spacing] - 2 * [dict get $rules gate_to_diffcont]}]]
+}
+
 # Net of each contact column, from the left
 #
 # Fingers of two devices can share a column only on a common net, so a group
@@ -456,8 +466,14 @@ proc make_strip {name fingers dummy} {
     }
 
     # Draw gate contacts on top only, so that sources and drains leave below
+    #
+    # Below its own min_allc of 0.26 um the generator alternates the gate
+    # contacts between top and bottom whatever topc and botc say, and a bottom
+    # contact shorts the source and drain stubs. Turn that off with min_allc
+    # 0, and make room for the row with min_effl, below which the generator
+    # spaces fingers as if they were that long.
     set params [list w $finger_width l $l nf [llength $fingers] guard 0 topc 1 botc 0 \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100]
+        min_allc 0 min_effl [row_contact_lmin] full_metal 1 viasrc 100 viadrn 100 viagate 100]
     set cell [generate sky130_fd_pr__$type $params]
 
     # Read back contact columns and gate contacts
@@ -473,6 +489,14 @@ proc make_strip {name fingers dummy} {
     }]]
     if {[llength $columns] != [llength $fingers] + 1 || [llength $pads] != [llength $fingers]} {
         error "strip $name: the generator drew [llength $columns] contacts and [llength $pads] gates"
+    }
+
+    # Check that every gate contact lies above the diffusion
+    set diffusion_top [tcl::mathfunc::max {*}[lmap column $columns {lindex $column 2}]]
+    foreach pad $pads {
+        if {[lindex $pad 1] < $diffusion_top} {
+            error "strip $name: the generator drew a gate contact below the diffusion"
+        }
     }
     return [dict create name $name cell $cell type $type fingers $fingers \
         nets [assign_columns $fingers $dummy] gates $gates \
@@ -650,7 +674,20 @@ proc plan_capacitor {name cursor} {
     set size [dict get $row size]
     set w [dict get $size w]
     set l [dict get $size l]
-    set cell [generate sky130_fd_pr__[dict get $row kind] $size]
+
+    # Lift the generator's limit of 30 um on a side, past which it draws a
+    # smaller plate and says so only on stderr. The kit's model and rule deck
+    # set no such limit, and the plate drawn is checked.
+    set cell [generate sky130_fd_pr__[dict get $row kind] [concat $size wmax $w lmax $l]]
+    set rects [read_cell $cell]
+    set plate {}
+    foreach layer {mimcap mimcapcontact} {
+        if {[dict exists $rects $layer]} {lappend plate {*}[dict get $rects $layer]}
+    }
+    lassign [bbox_of $plate] px0 py0 px1 py1
+    if {abs($px1 - $px0 - $w) > 0.001 || abs($py1 - $py0 - $l) > 0.001} {
+        error "capacitor $name: the generator drew [expr {$px1 - $px0}] x [expr {$py1 - $py0}] um"
+    }
     set half_w [expr {$w / 2.0 + 0.93}]
     set half_l [expr {$l / 2.0 + 0.2}]
     set x [grid [expr {$cursor + $half_w}]]
