@@ -33,6 +33,11 @@ FIT_BAND = 2.0
 FIT_ZEROS = 4
 FIT_ITERATIONS = 20
 
+# A fitted pole above the fit band with a zero closer to it than this share
+# of its magnitude is a pair that the data do not hold, so both are dropped.
+# A lightly damped one rings long after the step and reads as slow settling.
+DOUBLET = 0.05
+
 # Budget frequencies and band
 RIPPLE_HZ = (10e3, 500e3)
 NOISE_BAND_HZ = (1e3, 10e6)
@@ -157,8 +162,11 @@ def fitted_stage(frequency, gain, integrator, ugf_hz, band=FIT_BAND, zeros=FIT_Z
         raise ModelError(f"the loop gain has {np.count_nonzero(inside)} points up to {band:g} times the crossing, "
                          f"too few to fit {zeros} zeros and {zeros + 1} poles")
     s = 2j * math.pi * frequency[inside] / crossing
-    numerator, denominator = rational_fit(s, gain[inside] * s * crossing / integrator, zeros, zeros + 1)
+    h = gain[inside] * s * crossing / integrator
+    numerator, denominator = rational_fit(s, h, zeros, zeros + 1)
+    numerator, denominator = drop_doublets(s, h, numerator, denominator, band)
 
+    zeros = len(numerator) - 1
     order = zeros + 1
     a = np.zeros((order, order))
     a[:-1, 1:] = np.eye(order - 1)
@@ -168,6 +176,32 @@ def fitted_stage(frequency, gain, integrator, ugf_hz, band=FIT_BAND, zeros=FIT_Z
     c = np.zeros(order)
     c[:zeros + 1] = numerator
     return Stage(a * crossing, b * crossing, c)
+
+
+def drop_doublets(s, h, numerator, denominator, band):
+    """Drop pole and zero pairs above the band that cancel, and refit the numerator."""
+    poles = list(np.roots(denominator[::-1]))
+    zeros = list(np.roots(numerator[::-1]))
+    dropped = True
+    while dropped:
+        dropped = False
+        for pole in poles:
+            if abs(pole) <= band or not zeros:
+                continue
+            nearest = min(zeros, key=lambda zero: abs(zero - pole))
+            if abs(nearest - pole) < DOUBLET * abs(pole):
+                poles.remove(pole)
+                zeros.remove(nearest)
+                dropped = True
+                break
+    if len(poles) == len(denominator) - 1:
+        return numerator, denominator
+
+    # Fit the numerator again over the poles that are left
+    denominator = np.real(np.poly(poles))[::-1]
+    basis = np.array([s ** k for k in range(len(zeros) + 1)]).T / np.polyval(denominator[::-1], s)[:, None]
+    numerator = np.linalg.lstsq(np.vstack([basis.real, basis.imag]), np.concatenate([h.real, h.imag]), rcond=None)[0]
+    return numerator, denominator
 
 
 def loop_point(path, level_mv):

@@ -8,7 +8,7 @@ import pytest
 
 from measure.settle import settling_time
 from model import bench
-from model.follower import (FINAL_V, START_V, ModelError, budget, fitted_stage, integrated_noise, loop_point,
+from model.follower import (FINAL_V, START_V, ModelError, budget, drop_doublets, fitted_stage, integrated_noise, loop_point,
                             miller_integrator, pole_pair, read_blocks, second_pole, slew_time, step_response,
                             swing)
 
@@ -299,3 +299,34 @@ def test_bench_fails_on_a_deck_with_an_error(tmp_path):
     header.write_text("* header\n")
     with pytest.raises(ModelError, match="failed"):
         bench.simulate(deck, tmp_path, header, header, header)
+
+
+# Pole and zero pairs of the fit
+
+def doublet_case(pair_at, spacing):
+    """A one-pole stage in s / wc with a damped pole pair and a zero pair near it."""
+    s = 1j * np.logspace(-3, np.log10(2.0), 200)
+    pole = complex(-0.05 * pair_at, pair_at)
+    zero = pole * (1 + spacing)
+    poles = [-1.0, pole, pole.conjugate()]
+    zeros = [zero, zero.conjugate()]
+    numerator = np.real(np.poly(zeros))[::-1] * abs(pole) ** 2 / abs(zero) ** 2
+    denominator = np.real(np.poly(poles))[::-1]
+    h = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    return s, h, numerator, denominator
+
+
+def test_doublet_above_the_band_is_dropped():
+    s, h, numerator, denominator = doublet_case(3.0, 0.01)
+    numerator, denominator = drop_doublets(s, h, numerator, denominator, 2.0)
+    assert np.allclose(np.roots(denominator[::-1]), [-1.0])
+    assert len(numerator) == 1
+    assert np.allclose(np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s), h, rtol=0.02)
+
+
+@pytest.mark.parametrize("pair_at, spacing", [(1.5, 0.01), (3.0, 0.10)], ids=["inside the band", "far apart"])
+def test_doublet_kept(pair_at, spacing):
+    s, h, numerator, denominator = doublet_case(pair_at, spacing)
+    kept_numerator, kept_denominator = drop_doublets(s, h, numerator, denominator, 2.0)
+    assert np.array_equal(kept_numerator, numerator)
+    assert np.array_equal(kept_denominator, denominator)
