@@ -65,9 +65,9 @@ Each figure names its source:
 
 The extracted and model figures below are from one run, ``signoff run
 signoff/follower.toml`` of 2026-12-25 on this revision (SIGNOFF OPEN: the
-GBW spread and the ramp error are open). Offset is the
-sigma of 30 mismatch samples at tt, and noise and quiescent current are at
-tt only.
+GBW spread at ff_hot and fs_hot and the source resistor's noise row are
+open). Offset is the sigma of 30 mismatch samples at tt, and noise and
+quiescent current are at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -83,103 +83,112 @@ tt only.
      - Schematic, worst
    * - smallest GBW over the range (MHz)
      - at least 8
-     - 13.39
-     - 14.41
-     - 11.12
-     - 9.88
-     - 8.17
+     - 12.23
+     - 12.07
+     - 10.99
+     - 9.27
+     - 8.39
      - extracted
-     - 8.67 (fs_hot)
+     - 8.86 (fs_hot)
    * - GBW spread over the range
      - at most 1.3
-     - 1.28
-     - 1.15
-     - 1.58
-     - 1.40
-     - 1.64
+     - 1.241
+     - 1.235
+     - 1.355
+     - 1.269
+     - 1.348
      - extracted
-     - 1.60 (fs_hot)
+     - 1.345 (ff_hot)
    * - smallest phase margin (deg)
      - at least 55
-     - 62.8
-     - 59.7
-     - 61.5
-     - 67.1
-     - 74.7
+     - 78.2
+     - 75.3
+     - 75.6
+     - 81.4
+     - 85.5
      - extracted
-     - 62.0 (ff_hot)
+     - 76.6 (ff_hot)
    * - smallest gain margin (dB)
      - at least 10
-     - 10.56
-     - 10.50
-     - 10.17
+     - 11.46
+     - 11.27
+     - 12.01
+     - 12.07
      - 11.61
-     - 11.86
      - extracted
-     - 10.99 (ff_hot)
+     - 11.78 (fs_hot)
    * - supply rejection at 500 kHz (dB)
      - at least 20
-     - 35.7
-     - 34.0
-     - 36.0
      - 33.6
-     - 33.4
+     - 32.9
+     - 34.2
+     - 31.7
+     - 31.8
      - extracted
-     - 33.7 (fs_hot)
+     - 32.3 (sf_hot)
    * - supply rejection at 10 kHz (dB)
      - at least 50 (stretch)
-     - 68.4
-     - 66.6
-     - 46.9
-     - 66.1
-     - 40.9
+     - 67.4
+     - 66.4
+     - 56.6
+     - 65.3
+     - 54.3
      - extracted
-     - 40.5 (fs_hot)
+     - 53.0 (fs_hot)
    * - 0.3 V to 1.3 V step, settled to 1 mV (ns)
      - at most 500
-     - 95
-     - 96
-     - 90
-     - 101
-     - 137
+     - 128
+     - 124
+     - 109
+     - 150
+     - 173
      - extracted
-     - 131 (fs_hot)
+     - 166 (fs_hot)
    * - model's settling time against the transistors' (%)
      - at most 15
-     - 11.6
-     - 6.7
-     - 10.4
+     - 1.7
+     - 1.1
+     - 0.4
      - 0.2
-     - 8.3
+     - 3.4
      - model and extracted
-     - 14.1 (tt)
+     - 3.0 (fs_hot)
    * - largest error while following a ramp (mV)
      - at most 5
-     - 0.67
-     - 0.51
-     - 3.73
-     - 1.10
-     - 6.07
+     - 0.59
+     - 0.52
+     - 1.21
+     - 0.78
+     - 2.02
      - extracted
-     - 6.42 (fs_hot)
+     - 1.81 (fs_hot)
+   * - input level of that largest error (V)
+     - 
+     - 0.10
+     - 0.41
+     - 1.39
+     - 0.10
+     - 0.10
+     - extracted
+     - 
    * - start-up after a 1 us supply ramp (us)
      - at most 5
+     - 0.003
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.004
+     - 0.008
+     - 0.013
      - extracted
-     - 0 (tt)
+     - 0.010 (fs_hot)
    * - smallest loop gain at 1 kHz (dB)
      - at least 50 (stretch, own)
-     - 66.6
-     - 80.7
-     - 28.9
-     - 57.8
-     - 22.8
+     - 73.2
+     - 79.7
+     - 42.9
+     - 66.3
+     - 36.1
      - extracted
-     - 22.6 (fs_hot)
+     - 35.9 (fs_hot)
 
 .. list-table::
    :header-rows: 1
@@ -190,56 +199,64 @@ tt only.
      - Schematic
    * - offset sigma at 0.2 V, mid-rail and VDD-0.2 V (mV)
      - at most 4
-     - 3.00, 2.67, 2.24
-     - 2.61, 2.24, 1.74
+     - 2.47, 2.19, 1.73
+     - 2.72, 2.22, 1.65
    * - supply current at mid-rail, reference included (uA)
      - at most 500
-     - 227
-     - 227
+     - 244
+     - 244
    * - largest error while following a ramp, typical row (mV)
      - at most 5
-     - 0.67
-     - 0.65
+     - 0.59
+     - 0.57
    * - output noise, 1 kHz to 10 MHz (uV rms)
      - at most 200 (stretch)
-     - 160
+     - 159
      - 159
    * - noise of the 10 kOhm source resistor at the output (uV rms)
      - 39.9 to 41.5 (own)
-     - 40.8
-     - 40.6
+     - 38.5
+     - 38.5
    * - GBW spread over the range, typical row (the P switch fault's row)
      - at most 1.3 (own)
-     - 1.28
-     - 1.27
+     - 1.241
+     - 1.234
+
+The spread at ss_cold and sf_hot is also held by a row of the project's own
+(``gbw_spread_slow_pfet``, at most 1.3), because the locked row is open at
+the fast-pfet hot corners.
 
 Over 200 fixed-seed mismatch samples at tt (``make offset-mc``) the
-extracted core's offset sigma is 2.64, 2.38 and 1.93 mV, and the worst
-sample is 8.3 mV.
+extracted core's offset sigma is 2.64, 2.23 and 1.72 mV, and the worst
+sample is 7.7 mV.
 
 The output noise is from ``.noise`` with the 10 kOhm source resistor made
-noiseless. With it noisy the output noise rises by 40.8 uV rms in
-quadrature, as 4kTR over that band predicts (40.7 uV).
+noiseless. With it noisy the output noise rises by 38.5 uV rms in
+quadrature, against 40.7 uV of 4kTR over that band. The difference is the
+follower's closed loop, which is 0.4 dB down at 5 MHz and 1.4 dB down at
+10 MHz at tt, so the row of the project's own that holds this figure to
+39.9 to 41.5 uV is open.
 
-The start-up row reads 0 us at every corner, because the output is within
-10 mV of the input as the 1 us ramp ends. The bench also prints the time
-from the start of the ramp: 0.75 us at tt and 0.84 us at ss_cold
-(``signoff sim signoff/follower.toml startup``).
+The start-up row counts from the end of the 1 us ramp, so it reads at most
+13 ns. The bench also prints the time from the start of the ramp: 1.00 us
+at tt and 0.89 us at ss_cold.
 
-The GBW spread at ff_hot, sf_hot and fs_hot and the ramp error at fs_hot
-miss their limits and are listed in ``signoff/pending``. The gain margin
-at ff_hot and the GBW at fs_hot are met with thin margins (0.17 dB and
-2%).
+The largest ramp error falls at the 0.1 V end at tt, sf_hot and fs_hot, at
+the P-side hand-over (0.41 V) at ss_cold and near the top at ff_hot. The
+GBW spread at ff_hot and fs_hot misses its limit and is listed in
+``signoff/pending``. The GBW at fs_hot is met with 5% to spare.
 
 Range ends
 ----------
 
 The loop bench also prints the GBW at both ends of the input range, on the
-single-pair plateaus 0.1 V inside them and at its peak. The spread is the
-peak over the smallest GBW, and where that lies at a range end it is the
-peak over the plateau next to that end times that end's own loss. The
-table gives these factors on the extracted core, with the schematic's in
-parentheses.
+single-pair plateaus 0.1 V inside them, at mid-rail and at its peak. The
+spread is the peak over the smallest GBW, and where that lies at a range
+end it is the peak over the plateau next to that end times that end's own
+loss. Each end's loss is also given against mid-rail, and the spread over
+0.2 V to VDD-0.2 V shows what the spread would be without the last 100 mV
+at each rail. The table gives these factors on the extracted core, with
+the schematic's in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -249,37 +266,57 @@ parentheses.
      - Low-end loss (0.2 V to 0.1 V)
      - Peak over N plateau (VDD-0.2 V)
      - Top loss (VDD-0.2 V to VDD-0.1 V)
+     - Low-end loss against mid-rail
+     - Top loss against mid-rail
+     - Spread, 0.2 V to VDD-0.2 V
    * - tt
-     - 1.07 (1.07)
-     - 1.10 (1.10)
-     - 1.09 (1.09)
-     - 1.17 (1.17)
+     - 1.158 (1.156)
+     - 1.045 (1.044)
+     - 1.054 (1.053)
+     - 1.145 (1.140)
+     - 0.977 (0.981)
+     - 0.974 (0.976)
+     - 1.241 (1.234)
    * - ss_cold
-     - 1.08 (1.07)
-     - 1.02 (1.02)
-     - 1.01 (1.01)
-     - 1.09 (1.09)
+     - 1.165 (1.164)
+     - 1.013 (1.014)
+     - 1.014 (1.012)
+     - 1.084 (1.083)
+     - 1.058 (1.056)
+     - 0.985 (0.981)
+     - 1.235 (1.237)
    * - ff_hot
-     - 1.10 (1.10)
-     - 1.44 (1.42)
-     - 1.20 (1.19)
-     - 1.31 (1.30)
+     - 1.103 (1.103)
+     - 1.186 (1.179)
+     - 1.081 (1.079)
+     - 1.254 (1.246)
+     - 1.099 (1.102)
+     - 1.139 (1.140)
+     - 1.194 (1.185)
    * - sf_hot
-     - 1.07 (1.07)
-     - 1.14 (1.14)
-     - 1.17 (1.18)
-     - 1.20 (1.19)
+     - 1.093 (1.088)
+     - 1.065 (1.065)
+     - 1.084 (1.085)
+     - 1.170 (1.165)
+     - 0.984 (0.989)
+     - 1.072 (1.079)
+     - 1.189 (1.178)
    * - fs_hot
-     - 1.07 (1.06)
-     - 1.53 (1.51)
-     - 1.20 (1.18)
-     - 1.33 (1.32)
+     - 1.082 (1.075)
+     - 1.246 (1.236)
+     - 1.059 (1.047)
+     - 1.272 (1.264)
+     - 1.115 (1.104)
+     - 1.114 (1.100)
+     - 1.210 (1.204)
 
-At the hot corners the range-end losses set the spread. The output device
-on the near rail carries the idle current with 0.1 V across it and is 70
-to 98 mV in triode at fs_hot and ff_hot (``doc/operating_points.rst``).
-The design failures document gives the limit behind each factor and the
-attempts made on them.
+At ff_hot and fs_hot the range-end losses set the spread. At the low end
+O2 carries the idle current with 0.1 V across it, and at L = 0.25 um it is
+within 11 mV of saturation there (``doc/operating_points.rst``). At the top
+the N pair takes its four tails from the summing sources, and the
+class-AB control is left with about 22 uA. At tt and ss_cold the smallest
+GBW lies near mid-rail, between the two hand-overs. The design failures
+document gives the sweeps made on each factor.
 
 .. figure:: loop_vs_input.png
 
@@ -343,7 +380,11 @@ The step is integrated with a time step of 0.05 ns:
 ``wi`` is read from the loop gain at 1.3 V at a tenth of the crossing.
 ``H`` is the rest of the measured loop gain at 1.3 V, ``L s / wi``, fitted
 up to twice the crossing with four zeros and five poles, so the low-
-frequency doublet and the finite gain at fs_hot and ff_hot are kept. The
+frequency doublet and the finite gain at fs_hot and ff_hot are kept. A
+fitted pole above that band with a zero within 5% of it is dropped with
+the zero, because the data do not hold such a pair, and lightly damped it
+rings long after the step (at ff_hot one at 36 MHz put the model 64% off
+the transistors). The
 slew currents and the Miller capacitance are integrated against the output
 level, because the step slews at one rate below the P pair's hand-over and
 at another above it. The tail charge raises only the rising limit, since it
@@ -364,58 +405,60 @@ time, the swing and the noise. From the run above:
      - sf_hot
      - fs_hot
    * - settling, model (ns)
-     - 84.1
-     - 89.9
-     - 99.2
-     - 101.2
-     - 126.1
+     - 125.5
+     - 122.4
+     - 109.5
+     - 150.0
+     - 167.6
    * - settling, transistors (ns)
-     - 95.1
-     - 96.4
-     - 89.8
-     - 101.4
-     - 137.5
+     - 127.6
+     - 123.8
+     - 109.0
+     - 150.2
+     - 173.4
    * - Miller integrator at 1.3 V (MHz)
-     - 17.5
-     - 17.5
-     - 15.3
+     - 14.6
+     - 14.6
      - 12.5
-     - 11.6
-   * - slew rate up, mid-rail (V/us)
      - 10.7
-     - 11.6
-     - 13.2
-     - 9.3
-     - 9.4
+     - 10.2
+   * - slew rate up, mid-rail (V/us)
+     - 8.7
+     - 9.7
+     - 11.0
+     - 7.7
+     - 8.0
    * - slew time, 0.3 V to 1.3 V (ns)
-     - 83
-     - 85
-     - 76
-     - 83
-     - 104
+     - 102
+     - 98
+     - 91
+     - 103
+     - 121
    * - gain error at 1.3 V (mV)
-     - 0.08
-     - 0.08
-     - 2.69
-     - 0.12
-     - 6.58
+     - 0.10
+     - 0.09
+     - 1.41
+     - 0.14
+     - 2.98
    * - output within 1 mV of the input, DC (V)
-     - 0.01 to 1.80
+     - 0.00 to 1.80
      - 0.00 to 1.62
-     - 0.06 to 1.97
+     - 0.04 to 1.97
      - 0.01 to 1.62
-     - 0.07 to 1.56
+     - 0.13 to 1.59
    * - output noise, 1 kHz to 10 MHz (uV rms)
-     - 160
-     - 123
-     - 187
+     - 159
+     - 119
      - 183
-     - 198
+     - 177
+     - 186
 
 The model's noise integrates the same ``.noise`` density as the noise row,
-and agrees with the bench's figure at tt to 0.02 uV. The model is low at
-tt and ss_cold because it rises 0.12 V in the first 10 ns after the step,
-where the transistors rise 0.25 V. The attempts that led to this model are
+and agrees with the bench's figure at tt to 0.04 uV. The model lands within
+3.4% of the transistors at every corner, and a model with one slew rate and
+the mid-rail loop is 12% to 18% high at tt, ff_hot and sf_hot, 5% at
+ss_cold and 8% at fs_hot (row "settling, one slew rate and mid-rail loop"
+of ``make model-report``). The attempts that led to this model are
 in the design failures document.
 
 .. figure:: model_step.png
@@ -431,8 +474,8 @@ at high inputs the P pair's into the N pair. Each switch starts to conduct
 when its pair's common source reaches the tail's saturation edge. Its gate
 voltage comes from a replica of the switch stacked on a replica tail that
 is held just inside triode. At ss_cold both pairs carry at least 90% of
-their tails over 80 mV of input, and the gain of the ring of switches and
-mirrors stays at most 0.016, so it cannot latch. The ``handover`` and
+their tails over 85 mV of input, and the gain of the ring of switches and
+mirrors stays at most 0.013, so it cannot latch. The ``handover`` and
 ``tails`` benches check both at every corner.
 
 Biasing
@@ -440,7 +483,7 @@ Biasing
 
 The block needs only the 10 uA reference at ``ibias``. The bias cell copies
 it into the tail, switch, cascode, source and class-AB bias lines. The
-cascode gates sit 0.2 V (P side) and 0.15 V (N side) beyond a replica's
+cascode gates sit 0.19 V (P side) and 0.15 V (N side) beyond a replica's
 gate voltage, set by poly resistors, to keep the summing sources and
 mirror just saturated.
 
@@ -452,10 +495,12 @@ device generators and wires it itself. The input pairs are common-centroid
 with dummies, the nfet pair in a p-well inside deep n-well. Each 1:3 mirror
 has its small device between two halves of the large one, and the summing
 sources and the summing mirror are interdigitated. C1 and C2 sit side by
-side, away from the input and bias lines. The core is
-119.6 x 106.8 um (12,777 um2). ``signoff run signoff/follower_core.toml``
-checks its DRC, LVS and extraction, and its supply current (287 uA at
-ff_hot) and offset (1.75 mV at ff_hot) as a follower.
+side, away from the input and bias lines. Fingers shorter than the
+generator's contact length (O2 and its replica at L = 0.25 um) keep every
+gate contact above the diffusion. The core is 111.5 x 110.5 um
+(12,321 um2). ``signoff run signoff/follower_core.toml`` checks its DRC,
+LVS and extraction, and its supply current (330 uA at ff_hot) and offset
+(0.35 mV at ff_hot) as a follower.
 
 .. figure:: layout.png
 

@@ -30,7 +30,7 @@ sweeps. Where a row says "open", the case is listed in
        replica tail held just inside triode (``follower_bias``).
      - ``handover`` bench at every corner, rows ``handover_ring``,
        ``handover_hysteresis`` and ``handover_tail``. Met: ring gain at most
-       0.016 (ss_cold), no hysteresis, largest tail 45.5 uA.
+       0.013 (ss_cold), no hysteresis, largest tail 45.5 uA (ff_hot).
    * - R2
      - A loop bench with inputs about 0.2 V apart steps over the hand-overs,
        so a failing spread can pass.
@@ -49,8 +49,9 @@ sweeps. Where a row says "open", the case is listed in
      - medium
      - Spread budgeted on the peak. The pairs are still to be sized for
        equal gm at 105 C.
-     - ``loop`` bench prints where the largest and smallest GBW fall. Open:
-       spread 1.40 at sf_hot.
+     - ``loop`` bench prints where the largest and smallest GBW fall. On
+       the extracted core the spread is 1.269 at sf_hot (met, also by the
+       row ``gbw_spread_slow_pfet``) and 1.348 at fs_hot (open).
    * - R4
      - R1 and R2 set to 1/(gm(O1) + gm(O2)) leave a right-half-plane zero
        near 90 MHz at ff_hot.
@@ -65,24 +66,26 @@ sweeps. Where a row says "open", the case is listed in
        8.5 MHz and the 500 kHz rejection about 25 dB.
      - medium
      - C1 = C2 = 0.8 pF.
-     - ``loop`` and ``supply`` benches. Rejection met at every corner
-       (33.5 dB worst). GBW open at fs_hot and ff_hot.
+     - ``loop`` and ``supply`` benches. Met on the extracted core: 31.7 dB
+       at 500 kHz at sf_hot and 8.39 MHz at fs_hot, with C1 and C2 now at
+       about 1.03 pF.
    * - R6
      - At ss_cold the pairs take 1.34 V of a 1.52 V stack, and the nfet
        pair's body effect removes the overlap.
      - medium
      - Both pairs have their bodies on their common source. Tails are in
        weak inversion.
-     - ``handover`` bench, row ``handover_overlap``. Met at 80 mV at
-       ss_cold, the row's limit.
+     - ``handover`` bench, row ``handover_overlap``. Met at 85 mV at
+       ss_cold.
    * - R7
      - O1 at IC 6 with the floating P device in the vdd well needs 1.70 V
        at ss_cold, so the output idle current collapses.
      - medium
      - The floating P devices and their replica have their bodies on their
        sources. O1 runs at low density.
-     - ``quiescent`` and ``follow`` at ss_cold met. The fast-pfet corners
-       show the opposite limit, which is open.
+     - ``quiescent`` and ``follow`` at ss_cold met (25 uA of idle current,
+       0.52 mV). At the fast-pfet hot corners the idle current is 106 and
+       124 uA, and the follow row is met there too (2.02 mV at fs_hot).
    * - R8
      - A settling model with one slew rate and mid-rail loop figures is 16
        to 23% high.
@@ -94,12 +97,14 @@ sweeps. Where a row says "open", the case is listed in
      - ``model`` bench at all five corners, row ``model_settling``, and
        the unit test of a hand-computed ramp with two slew rates
        (``tests/test_model.py``). Met in ``signoff run
-       signoff/follower.toml`` on the extracted core: 11.6% at tt, 6.7%
-       at ss_cold, 10.4% at ff_hot, 0.2% at sf_hot and 8.3% at fs_hot. On
-       the same block results a model with one slew rate and the mid-rail
-       pole pair is 37% high at tt, 24% at ss_cold, 25% at ff_hot and 48%
-       at sf_hot, and 1% low at fs_hot (row "settling, one slew rate and
-       mid-rail loop" of ``make model-report``).
+       signoff/follower.toml`` on the extracted core: 1.7% at tt, 1.1% at
+       ss_cold, 0.4% at ff_hot, 0.2% at sf_hot and 3.4% at fs_hot, once
+       the fit drops pole and zero pairs above its band that cancel (one at
+       36 MHz had put ff_hot at 64%). On the
+       same block results a model with one slew rate and the mid-rail pole
+       pair is 16% high at tt, 5% at ss_cold, 12% at ff_hot, 18% at sf_hot
+       and 8% at fs_hot (row "settling, one slew rate and mid-rail loop" of
+       ``make model-report``).
    * - R9
      - A planted 1:1 mirror moves the spread only to about 1.3.
      - high
@@ -107,19 +112,20 @@ sweeps. Where a row says "open", the case is listed in
      - ``[[fault]]`` of ``signoff/follower.toml`` (patch
        ``tests/faults/switch_gate_tailp.patch``), which must fail
        ``spec:gbw_spread``. The patch changes the schematic and the layout
-       script alike. In ``signoff run signoff/follower.toml`` on the
-       extracted core the spread with the fault is 1.82 at tt and 1.60 at
-       ss_cold, against 1.28 and 1.15 without it. Open: the row already
-       fails at three corners without the fault, so signoff cannot count
-       the catch (``follower:faults:switch_gate_tailp`` in the pending
-       list).
+       script alike. The fault is aimed at the project's row
+       ``gbw_spread_typical``, because the locked row fails at the hot
+       corners without it, where signoff cannot count a catch. In ``signoff
+       run signoff/follower.toml`` on the extracted core the spread with the
+       fault is 1.72 at tt, against 1.241 without it. Caught.
    * - R10
      - The 10 kOhm source adds about 41 uV rms to the output noise.
      - low
      - The noise bench makes the source resistor noiseless and runs once
        more with it noisy.
-     - ``noise`` bench, row ``noise_source`` at tt. Met: 40.8 uV against
-       40.7 uV in theory.
+     - ``noise`` bench, row ``noise_source`` at tt. Open: 38.5 uV against
+       40.7 uV in theory on the extracted core, because the centred
+       follower's closed loop is 1.4 dB down at 10 MHz
+       (``follower:spec:noise_source`` in the pending list).
    * - S1
      - No row looked for the tail ring latching during power-up at ss_cold,
        since the start-up bench judged only the output.
@@ -138,9 +144,9 @@ sweeps. Where a row says "open", the case is listed in
        gain at mid-rail to 76.9 dB, but the GBW at the top of the range fell
        below 8 MHz, so no attempt was kept.
      - ``loop`` bench prints ``gain_min_db`` (stretch row ``gain_min``);
-       ``make op-table``. Open: 22.8 dB at the 0.1 V end at fs_hot on the
-       extracted core (``loop_gain_min`` and ``follower:spec:gbw_spread`` in the pending
-       list).
+       ``make op-table``. Open: 36.1 dB at the 0.1 V end at fs_hot on the
+       extracted core (``loop_gain_min`` and ``follower:spec:gbw_spread`` in
+       the pending list).
    * - L2
      - At a 0.1 V input at fs_hot the loop gain is 22 dB, the GBW 8.3 MHz
        and the follow error 6.9 mV.
@@ -148,9 +154,9 @@ sweeps. Where a row says "open", the case is listed in
      - Fold nodes from replicas, class-AB idle current within a factor of
        two. Tried in attempts 4 and 6, not kept.
      - ``follow`` and ``loop`` at fs_hot and ff_hot, and ``make crossings``
-       at ff with 1.62 V and 105 C. Open: 6.07 mV at fs_hot and 5.97 mV at
-       that crossing, on the extracted core (``follower:spec:follow`` and
-       ``crossing_ff_hot_low_supply`` in the pending list).
+       at ff with 1.62 V and 105 C. Met on the extracted core: 2.02 mV at
+       fs_hot and 1.21 mV at ff_hot. The crossing gives
+       1.81 mV (``runs/crossings.txt``).
    * - L3
      - The gain margin at ff_hot is 10.2 dB against a limit of 10, and
        extraction adds capacitance at gp, gn and out.
@@ -161,11 +167,11 @@ sweeps. Where a row says "open", the case is listed in
      - ``loop`` at every corner and at the crossings. The first drawn core
        gave 9.91 dB at ff_hot extracted. With the summing sources at 100/2
        and C1 and C2 at 19.7 um (extraction attempt 4 of the design
-       failures document) the row is met on the extracted core: 10.17 dB at
-       ff_hot, 10.56 dB at tt (10.99 and 11.92 dB on the schematic), short
-       of the 12 dB target. Open: the crossing at ss, -40 C with res and
-       cap low gives 44.9 degrees and 8.38 dB extracted
-       (``crossing_ss_cold_rc_low`` in the pending list).
+       failures document) the row was met at 10.17 dB at ff_hot. The
+       centred core gives 11.27 dB at ss_cold and 12.01 dB at ff_hot
+       extracted (11.78 dB worst on the schematic). The crossing at ss,
+       -40 C with res and cap low: 59.8 degrees and
+       10.42 dB extracted, met (``runs/crossings.txt``).
    * - L4
      - The spread at tt is 1.27, with the plateaus above the both-pairs
        middle and the tails in triode at the range ends.
@@ -173,8 +179,9 @@ sweeps. Where a row says "open", the case is listed in
      - Budget the spread from the plateaus, the hand-over peak and the
        range-end loss. The 1:3 ratio stays.
      - ``loop`` prints where the largest and smallest GBW fall
-       (``gbw_max_at_mv``, ``gbw_min_at_mv``). At tt the largest is at the
-       P hand-over (1.26 V) and the smallest at the top end (1.70 V).
+       (``gbw_max_at_mv``, ``gbw_min_at_mv``). On the centred extracted
+       core the largest at tt is at the N-side hand-over (1.28 V) and the
+       smallest near mid-rail (0.78 V).
    * - L5
      - The start-up row reads 0 us, because the output follows a 10 us
        supply ramp.
@@ -183,10 +190,9 @@ sweeps. Where a row says "open", the case is listed in
        only. The tail-latch check keeps its 10 us ramp in ``tails``.
      - ``startup`` at every corner (row ``startup``); ``tails`` at every
        corner in ``signoff/follower_schematic.toml`` (row
-       ``startup_tails``). The row still reads 0 us at every corner on the
-       extracted core, because the output is within 10 mV as the 1 us ramp
-       ends. The bench also prints the time from the start of the ramp:
-       0.75 us at tt and 0.84 us at ss_cold (``signoff sim``).
+       ``startup_tails``). On the extracted core the row reads at most
+       13 ns after the 1 us ramp ends. The bench also prints the time from
+       the start of the ramp: 1.00 us at tt and 0.89 us at ss_cold.
    * - L6
      - The handover, start-up tail and output-zero benches probe devices by
        instance name, which extraction renumbers.
@@ -201,8 +207,9 @@ sweeps. Where a row says "open", the case is listed in
      - low
      - The row's about-text states that it is counted on the 5 mV grid and
        can read up to 5 mV off the true span.
-     - ``handover`` at ss_cold, row ``handover_overlap``. The crossing at
-       ss, -40 C with res and cap low reads 80 mV as well.
+     - ``handover`` at ss_cold, row ``handover_overlap``: 85 mV on the
+       centred leaves. The crossing at
+       ss, -40 C with res and cap low reads 85 mV as well.
    * - V1
      - The measured P summing source and cascode need 0.38 to 0.41 V at
        ff_hot and fs_hot, above the plan's floor.
@@ -212,9 +219,10 @@ sweeps. Where a row says "open", the case is listed in
        source under a narrow cascode diode). Alone, it left the corner
        figures within 2% of the first circuit. Not kept, so RCP and RCN
        still set the fold nodes.
-     - Operating-point table at 105 C (``make op-table``): MSRC1 at
-       -32 mV and MCP1 at -160 mV of saturation margin at mid-rail at fs_hot
-       (summing sources at 100/2). Open.
+     - Operating-point table at 105 C (``make op-table``): with the
+       summing sources at 200/2 um the P summing source and cascode are at
+       -6 and -138 mV of saturation margin at mid-rail at fs_hot. Open, as a
+       margin item of the spread row.
    * - V2
      - An O1 dense enough for 0.35 V at fs_hot cannot saturate 0.1 V from
        the rail, and R1's zero moves to the right half-plane.
@@ -232,8 +240,8 @@ sweeps. Where a row says "open", the case is listed in
        L = 1 um and 0.8 pF capacitors the phase margin at ff_hot was 42
        degrees (attempt 7), and with 1.15 pF it was 58.8 degrees.
      - ``loop`` at ff_hot at both range ends, schematic and extracted.
-       Not kept with O1, see V2. With the kept O1 the phase margin at
-       ff_hot is 61.5 degrees extracted and 62.0 on the schematic.
+       Not kept with O1, see V2. On the centred core the phase margin at
+       ff_hot is 75.6 degrees extracted and 76.6 on the schematic.
    * - V4
      - The floating P device (8/0.35) and its replica run at very
        different Vds, so the idle current follows the P corner.
@@ -272,9 +280,10 @@ sweeps. Where a row says "open", the case is listed in
      - The low end is booked to O2 and the idle current. The dp replica is
        a margin item, and the summing mirror keeps its offset share.
      - ``make op-table`` at 0.1 V at every corner and ``loop`` at ff_hot
-       and fs_hot. O2 is 80 and 70 mV in triode there, with low-end losses
-       of 1.44 and 1.53. Attempts 9 and 13 of the design failures document
-       moved the idle current without closing it. Open.
+       and fs_hot. On the drawn core of that review O2 was 80 and 70 mV in
+       triode there, with low-end losses of 1.44 and 1.53. With O2 at
+       L = 0.25 um it is 11 and 5 mV in triode and the losses are 1.19 and
+       1.25 on the extracted core. Open, with the spread row.
    * - W3
      - At fs_hot O1 needs \|Vgs\| of at least 0.3 V for the summing stack,
        which at L = 1 um leaves it at pinch-off with 0.1 V across it, so the
@@ -286,9 +295,10 @@ sweeps. Where a row says "open", the case is listed in
        balanced at 105 C or O1's current lowered near the top are the ways
        past it.
      - ``loop`` at fs_hot on the 20 mV grid and O1 at VDD-0.1 V in
-       ``make op-table``: top loss 1.33 with O1 91 mV in triode. Balancing
-       the pairs (attempt 10) and a share leg that halved O1's current at the
-       top (attempt 11) lost the phase and gain margins. Open.
+       ``make op-table``: top loss 1.27 on the centred extracted core, with
+       O1 71 mV in triode. Balancing the pairs (attempt 10, sweep pairs) and
+       a share leg that halved O1's current at the top (attempt 11) lost the
+       gain margin. Open.
    * - W4
      - Larger tails with 40 uA summing sources leave the floating pair about
        11 uA at the top, the translinear loop raises O1's current where it is
@@ -300,7 +310,7 @@ sweeps. Where a row says "open", the case is listed in
      - ``loop`` and ``make op-table`` at the top at fs_hot and sf_hot.
        Attempt 11 held the class-AB branch current at the top (O1 from 68 to
        37 uA at tt) without a tail increase, and was not kept. The tails are
-       unchanged, so the overlap at ss_cold stays at 80 mV (``handover``).
+       unchanged, and the overlap at ss_cold is 85 mV (``handover``).
    * - W5
      - Summing sources of 400/4 put four times the junction and overlap of
        100/2 on dn1 and dn2, which costs about 1 to 1.5 dB of gain margin at
@@ -310,8 +320,9 @@ sweeps. Where a row says "open", the case is listed in
        node capacitance is budgeted against the gain margin.
      - ``loop`` at ff_hot on a design copy with the extracted core's wire
        loads: sources at 200/2 and P cascodes at 120/0.5 each cost 0.4 to
-       0.7 dB, so neither was kept. Not run on an extracted core, because no
-       new core was drawn.
+       0.7 dB, so neither was kept then. The centred core has the summing
+       sources at 200/2 um for offset (X rows below), with the gain margin
+       at ff_hot at 12.01 dB on its extracted core.
    * - X1
      - A steady idle current over the corners (floating devices and
        replicas at L = 1 um) lowers O1's idle \|Vgs\| at fs_hot to 150 mV,
@@ -322,7 +333,7 @@ sweeps. Where a row says "open", the case is listed in
      - ``make sizing`` sweeps c2 and floor: floating P devices at L = 0.5 um
        lower the idle current at fs_hot from 102 uA to 31 to 81 uA, and every
        such point raises the ramp error at fs_hot (5.8 to 45 mV against
-       3.1). The kept leaves keep L = 0.35 um, with 102 uA at fs_hot in
+       3.1). The kept leaves keep L = 0.35 um, with 106 uA at fs_hot in
        ``make op-table``.
    * - X2
      - The floors of W3 implied 1.3 at fs_hot by sizing, but three sweeps
@@ -339,10 +350,13 @@ sweeps. Where a row says "open", the case is listed in
      - medium
      - Current is not used as a margin lever. The crossing's margin comes
        from C1, C2 and R1, R2.
-     - ``make sizing`` sweep centre (C1 and C2 at 20.2 to 21.2 um, R1 and R2
-       at L = 14 to 18 um): R1 and R2 at 18 um raise the ss_cold crossing
-       with res and cap low from 56.1 to 57.8 deg on the schematic, and
-       ``make crossings`` gives the extracted figure.
+     - ``make sizing`` sweeps centre, centre2, final and miller (C1 and C2
+       at 20.2 to 23.2 um, R1 and R2 at L = 14 to 20 um). The kept C1 and
+       C2 at 22.7 um with R1 and R2 at 20 um give the ss_cold crossing with
+       res and cap low 62.8 deg and 11.5 dB on the schematic, and
+       59.8 deg and 10.42 dB on the extracted core (``make crossings``). Wider
+       pairs, which raise the input gm, took that crossing's gain margin
+       below 10 dB (sweep pairs).
    * - X4
      - Notes read fs as a fast nfet. In this kit fs is a slow nfet with a
        fast pfet, and the lvt pfet is faster there than at ff.
@@ -359,9 +373,12 @@ sweeps. Where a row says "open", the case is listed in
      - No ``out_of_reach``. The full core is run at the floor analysis's
        sizings, and a row of the project's own holds the spread at ss_cold
        and sf_hot.
-     - ``make sizing`` sweeps o2, o1, c1, c2 and floor, recorded in the
-       design failures document. Row ``gbw_spread_slow_pfet`` in
-       ``signoff/follower.toml``. The locked row stays open.
+     - ``make sizing`` sweeps o2, o1, c1, c2, floor, pairs and mirror,
+       recorded in the design failures document. Each hot corner reached 1.3
+       on its own (fs_hot 1.24, ff_hot 1.298), never both together with the
+       other rows held. Row ``gbw_spread_slow_pfet`` in
+       ``signoff/follower.toml`` (1.235 and 1.269 extracted). The locked row
+       stays open at 1.355.
    * - X10
      - The follow row was thought to need the P stack's room at the range
        ends, but the largest ramp error sits at the P-side hand-over near a
@@ -369,8 +386,9 @@ sweeps. Where a row says "open", the case is listed in
      - high
      - The follow row is judged by its own bench, not by the room above gp.
      - The ``follow`` bench prints the input level of its largest error
-       (``error_at_mv``). On the extracted core it is 405 mV at fs_hot and
-       344 mV at ff_hot, at the P-side hand-over.
+       (``error_at_mv``). On F1 it lay at the P-side hand-over (405 mV at
+       fs_hot). On the kept extracted core it lies at the 0.1 V end at
+       fs_hot (2.02 mV), near 1.39 V at ff_hot and at 406 mV at ss_cold.
    * - X11
      - End losses measured against the plateaus were multiplied by the
        peak over each plateau, which counts the output stage twice.

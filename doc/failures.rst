@@ -639,6 +639,34 @@ tt, a settling time of 166 ns at fs_hot and supply rejection at 10 kHz of
 fs_hot and near 1.39 V at ff_hot. The GBW at fs_hot meets its target by
 0.6%, which is where the Miller capacitors stop.
 
+Model ringing after the step at ff_hot
+--------------------------------------
+
+On the centred extracted core the model's settling time at ff_hot was
+178.8 ns against the transistors' 109.0 ns (64%, against 15 allowed). The
+fit of the loop gain at 1.3 V had placed a lightly damped pole pair at
+-1.8 +/- 36.1j MHz with a zero pair 1.7% from it, above the fit band (twice
+the 12.5 MHz crossing), where no data hold it. The pair rang for about
+100 ns at the 1 mV level after the step. The fit now drops a pole above
+its band together with a zero within 5% of it, and fits the numerator
+again, so the model is 0.4% off at ff_hot and at most 3.4% at every
+corner. An in-band pair, or one farther apart, is kept (tests of
+``drop_doublets``).
+
+Gate contacts of short fingers
+------------------------------
+
+O2 and its replica at L = 0.25 um gave 28 Magic DRC errors and a short
+from out to vss. Below L = 0.26 um and with more than one finger the kit's
+generator alternates the gate contacts between top and bottom whatever it
+is asked, and the script led every gate up, so the bottom contacts' metal
+touched the source and drain columns. The script now asks for every
+contact on top (``min_allc 0``) with the fingers spaced for a row of
+contacts (``min_effl``), and stops if a gate contact lies below the
+diffusion. The generator also shrinks a capacitor side above 30 um without
+a word, which the doubled Miller capacitor fault (32.1 um) met. The script
+lifts that limit and checks the drawn plate.
+
 The spread at the fast-pfet hot corners on the full core
 --------------------------------------------------------
 
