@@ -268,10 +268,11 @@ sweeps. Where a row says "open", the case is listed in
        loss. The loop bench prints the GBW at 0.1 V, 0.2 V, VDD-0.2 V and
        VDD-0.1 V, the peak, and the four factors.
      - ``loop`` bench at every corner, with measurement tests of the new
-       figures at known GBWs in both orders of the ends. On the extracted
-       core the spread is that product at the binding end at every corner
-       but ss_cold, where the smallest GBW lies at mid-rail (fs_hot 1.07 x
-       1.53 = 1.64, low end). Done.
+       figures at known GBWs in both orders of the ends. On the centred
+       extracted core the spread is that product at the binding end at
+       ff_hot, sf_hot and fs_hot (ff_hot 1.081 x 1.254 = 1.355 at the top,
+       fs_hot 1.082 x 1.246 = 1.348 at the low end). At tt and ss_cold the
+       smallest GBW lies near mid-rail. Done.
    * - W2
      - The low-end loss at ff_hot (1.44) was booked to the P pair's drain
        headroom, while the P pair has 122 mV of margin there and the loss

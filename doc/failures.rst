@@ -667,6 +667,22 @@ diffusion. The generator also shrinks a capacitor side above 30 um without
 a word, which the doubled Miller capacitor fault (32.1 um) met. The script
 lifts that limit and checks the drawn plate.
 
+Source resistor noise below its window
+--------------------------------------
+
+The noise bench reads the 10 kOhm source resistor's share of the output
+noise from 1 kHz to 10 MHz, and the project's row holds it to 39.9 to
+41.5 uV against 40.7 uV of 4kTR. The drawn core of the earlier revision
+gave 40.8 uV with a phase margin of 63 deg at tt. The centred core gives
+38.5 uV (extracted and schematic alike), because its closed loop is
+0.4 dB down at 5 MHz and 1.4 dB down at 10 MHz with 78 deg of phase margin,
+so less of the resistor's noise reaches the output near the top of the
+band. The window was set for a closed loop that stays near unity up to
+10 MHz, which needs either peaking or a closed-loop bandwidth of about
+28 MHz. Neither is a reason to move the compensation, so the row stays open
+in ``signoff/pending`` with its figure. The follower's own noise row is met
+(159 uV against 200).
+
 The spread at the fast-pfet hot corners on the full core
 --------------------------------------------------------
 
