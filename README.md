@@ -3,12 +3,12 @@
 This IP is a rail-to-rail input and output unity-gain buffer in SKY130 for an
 industrial sensor-interface chip. It drives the 2 pF sampling capacitor of a
 SAR ADC from a slow sensor node, and its gain-bandwidth stays nearly constant
-from 0.1 V above ground to 0.1 V below VDD (within 1.27 to 1 at the
-typical and slow-pfet corners, 1.36 at the fast-pfet hot corners). Complementary lvt input pairs use
-constant-gm equalization by current switches and 1:3 mirrors, a
-complementary folded cascode sums their currents, and a floating class-AB
-control drives a class-AB output stage compensated by Miller capacitors with
-nulling resistors.
+from 0.1 V above ground to 0.1 V below VDD (a spread of at most 1.27 at the
+typical and slow-pfet corners and 1.36 at the fast-pfet hot corners).
+Complementary lvt input pairs use constant-gm equalization by current
+switches and 1:3 mirrors, a complementary folded cascode sums their
+currents, and a floating class-AB control drives a class-AB output stage
+compensated by Miller capacitors with nulling resistors.
 
 ```
  ibias --> [follower_bias] -- tail, switch, cascode, source and floating biases --+
@@ -74,15 +74,15 @@ Rows of the project's own:
 
 The start-up row counts from the end of the 1 us ramp, and the output is
 within 10 mV of the input at most 13 ns later. At tt it settles 1.00 us
-after the start of the ramp. Over 200 mismatch samples at tt the offset sigma is 2.64, 2.23 and 1.72 mV
-(`runs/offset_mc.txt`). The model row compares the
-error-budget model's settling time with the transistors' on the extracted
-core at every corner. Open rows are listed in `signoff/pending`. The spread
-row stays open after the sweeps that `doc/failures.rst` records (272
-points of `make sizing`, kept in `runs/sizing.txt`), which also give the
-levers behind each end's loss at the fast-pfet hot corners. The source
-resistor's noise row reads low because the centred follower's closed loop
-is 1.4 dB down at 10 MHz.
+after the start of the ramp. Over 200 mismatch samples at tt the offset
+sigma is 2.64, 2.23 and 1.72 mV (`runs/offset_mc.txt`). The model row
+compares the error-budget model's settling time with the transistors' on the
+extracted core at every corner. Open rows are listed in `signoff/pending`.
+The spread row stays open after the sweeps that `doc/failures.rst` records
+(272 points of `make sizing`, kept in `runs/sizing.txt`), which also give
+the levers behind each end's loss at the fast-pfet hot corners. The source
+resistor's noise row reads low because the centred follower's closed loop is
+1.4 dB down at 10 MHz.
 
 Two circuit faults are planted by `signoff run`, each a patch applied to a
 copy of the schematic and the layout script. The P switch's gate wired to
