@@ -514,9 +514,9 @@ which changed each time a point was written into the leaves.
      - Points
      - What it varied
    * - F1, leaves
-     - 7
+     - 8
      - the review's centring point over the drawn leaves, and the leaves
-       after each point was written in (every row at three of them)
+       after each point was written in (every row at two of them)
    * - o2, o1, c1, c2
      - 73
      - O2 at L = 0.15 um, O1 width, length and replica ratio, the summing
