@@ -418,3 +418,10 @@ def test_point_without_figures():
 def test_parse_figures_takes_the_sigma_of_a_mismatch_run():
     figures = sizing.parse_figures("low_mv=-7.3366..7.7321(sigma 3.21), mid_mv=-6.1..5.9(sigma 2.96)")
     assert figures == {"low_mv": 3.21, "mid_mv": 2.96}
+
+
+def test_every_point_of_the_table_writes_into_the_leaves(tmp_path):
+    points = sizing.read_table(sizing.TABLE)
+    assert "leaves" in points
+    for point in points.values():
+        sizing.write_leaves(sizing.LEAVES, tmp_path, point.sizes)
