@@ -26,8 +26,9 @@ COPIED = ["spice", "benches", "measure", "model", "signoff", "layout", "Makefile
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 CROSSING = {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"}
 
-# Benches of a point: configuration, corners and sample count. Only loop
-# and follow run unless a point asks for every row.
+# Benches of a point: configuration, corners and sample count. Loop,
+# follow and op_table run at every point, the others when it asks for
+# every row.
 BENCHES = {
     "loop": ("follower", CORNERS + [CROSSING["name"]], 0),
     "follow": ("follower", CORNERS, 0),
@@ -45,8 +46,9 @@ EVERY_ROW = {
     "output_zero": ("follower_schematic", CORNERS, 0),
 }
 
-# Short labels of the figures kept in the record, by bench. Every other
-# figure of a bench outside this table is kept under its own name.
+# Short labels of the figures kept in the record, by bench. Loop and
+# op_table keep only these, and the other benches keep every figure but
+# the dropped ones, under its own name where it has no label.
 LABELS = {
     "loop": {
         "gbw_min_mhz": "gbw", "gbw_spread": "spread", "pm_min_deg": "pm", "gain_margin_db": "gm",
