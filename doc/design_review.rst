@@ -334,8 +334,9 @@ sweeps. Where a row says "open", the case is listed in
      - ``make sizing`` sweeps c2 and floor: floating P devices at L = 0.5 um
        lower the idle current at fs_hot from 102 uA to 31 to 81 uA, and every
        such point raises the ramp error at fs_hot (5.8 to 45 mV against
-       3.1). The kept leaves keep L = 0.35 um, with 106 uA at fs_hot in
-       ``make op-table``.
+       3.1). On the kept point (sweep idle) L = 0.5 and 0.75 um give 61 to
+       75 uA at fs_hot and take the GBW there below 8.2 MHz. The kept leaves
+       keep L = 0.35 um, with 106 uA at fs_hot in ``make op-table``.
    * - X2
      - The floors of W3 implied 1.3 at fs_hot by sizing, but three sweeps
        reached 1.45 and 1.46 at ff_hot and fs_hot at best with every other

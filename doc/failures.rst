@@ -502,7 +502,7 @@ the loop bench at the five corners and at ss_cold with res and cap low, the
 follow and op_table benches at every corner, and appends one line a point
 to ``runs/sizing.txt``, misses and failed runs included. Points can add
 the offset bench (``--offset-samples``) or the benches of every row
-(``--every-row``). The record holds 281 lines from 23 sweeps, all on the
+(``--every-row``). The record holds 285 lines from 24 sweeps, all on the
 schematic. Each line names the leaves it was written over by a digest,
 which changed each time a point was written into the leaves.
 
@@ -538,11 +538,11 @@ which changed each time a point was written into the leaves.
      - 69
      - the floating class-AB pair and its copies at up to three and four
        times, with the summing sources, O2's length and the Miller network
-   * - top, top2, pairs, mirror, miller, cascode
-     - 35
+   * - top, top2, pairs, mirror, miller, cascode, idle
+     - 39
      - summing current, P cascode bias, pair widths, steering mirror ratio,
-       the Miller capacitors, P cascode widths, a wider floating N half and
-       a wider O1 on the last point
+       the Miller capacitors, P cascode widths, a wider floating N half, a
+       wider O1 and longer floating P devices on the last point
 
 F1 was confirmed first. Written over the drawn leaves it gives the plan's
 figures within 1% (GBW 9.10 MHz at fs_hot, spread 1.218 at tt, 1.446 at
@@ -770,7 +770,11 @@ Each end's loss can be brought down on its own, but the levers fight:
   the plateaus and gains nothing (mirror). Wider P cascodes take the P
   stack 15 to 50 mV nearer saturation at fs_hot, but their capacitance
   raises the peak over the P plateau, so the spread at fs_hot rises to 1.35
-  to 1.40 (cascode).
+  to 1.40 (cascode). Longer floating P devices on the kept point lower
+  the idle current at fs_hot from 106 to 61 to 75 uA and both end losses
+  to 1.12 to 1.24, but the P stack goes further into triode, so the peak
+  over the N plateau rises to 1.14 to 1.26 and the GBW at fs_hot falls
+  below 8.2 MHz (idle).
 
 Measured against mid-rail (X11), the kept point loses 1.10 and 1.14 at
 the two ends at ff_hot and 1.10 at each end at fs_hot, and its spread over

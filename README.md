@@ -79,7 +79,7 @@ sigma is 2.64, 2.23 and 1.72 mV (`runs/offset_mc.txt`). The model row
 compares the error-budget model's settling time with the transistors' on the
 extracted core at every corner. Open rows are listed in `signoff/pending`.
 The spread row stays open after the sweeps that `doc/failures.rst` records
-(281 points of `make sizing`, kept in `runs/sizing.txt`), which also give
+(285 points of `make sizing`, kept in `runs/sizing.txt`), which also give
 the levers behind each end's loss at the fast-pfet hot corners. The source
 resistor's noise row reads low because the centred follower's closed loop is
 1.4 dB down at 10 MHz.
