@@ -20,10 +20,19 @@ rsrc source in 10k noisy=0
 xdut in out ibias vdd 0 follower
 cload out 0 2p
 
+* bench temperature for 4kTR
+btemp kelvin 0 v = temper + 273.15
+rtemp kelvin 0 1meg noisy=0
+
 .control
 set num_threads=1
 
 * Leave out a save list: with one, .noise keeps no data and aborts.
+
+op
+let tkelvin = v(kelvin)
+let rsource = @rsrc[resistance]
+set op_plot = $curplot
 
 * follower alone
 noise v(out) vsrc dec 20 1k 10meg
@@ -35,6 +44,12 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise.data onoise_spectrum
+
+* closed-loop gain squared, integrated over the band
+let gain_squared = (onoise_spectrum/inoise_spectrum)^2
+let gain_area = integ(gain_squared)
+let loop_bandwidth = gain_area[length(gain_area) - 1]
+set spectrum_plot = $curplot
 
 * follower with a noisy source resistor
 alter rsrc noisy=1
@@ -53,6 +68,11 @@ if total > own
   let source_uv = sqrt(total^2 - own^2)*1e6
   print source_uv
 end
+
+* 4kTR of the source through the closed loop of the same run
+let kt4r = 4*boltz*{$op_plot}.tkelvin*{$op_plot}.rsource
+let source_loop_uv = sqrt(kt4r*{$spectrum_plot}.loop_bandwidth)*1e6
+print source_loop_uv
 .endc
 
 .end

@@ -39,9 +39,10 @@ sweeps. Where a row says "open", the case is listed in
        measurement code refuses a coarser grid.
      - ``loop`` bench; measurement tests with a narrow GBW peak between
        coarse points. ``make loop-fine`` reruns the loop bench at 5 mV steps
-       outside CI and keeps the result in ``runs/loop_fine.txt``. It agreed
-       with the 20 mV grid within 0.1% in GBW and spread at ss_cold and
-       ff_hot.
+       outside CI and keeps the result in ``runs/loop_fine.txt``. On the
+       drawn core of this revision it agreed with the 20 mV grid within
+       0.04% in GBW and spread at ss_cold (1.2350 and 1.2354) and ff_hot
+       (1.3553 and 1.3558).
    * - R3
      - The gm peak inside a hand-over is about 1.22 times mid-rail, above the
        range ends, and a pair skew at sf_hot or fs_hot pushes the spread to

@@ -674,15 +674,24 @@ Source resistor noise below its window
 The noise bench reads the 10 kOhm source resistor's share of the output
 noise from 1 kHz to 10 MHz, and the project's row holds it to 39.9 to
 41.5 uV against 40.7 uV of 4kTR. The drawn core of the earlier revision
-gave 40.8 uV with a phase margin of 63 deg at tt. The centred core gives
-38.5 uV (extracted and schematic alike), because its closed loop is
-0.4 dB down at 5 MHz and 1.4 dB down at 10 MHz with 78 deg of phase margin,
-so less of the resistor's noise reaches the output near the top of the
-band. The window was set for a closed loop that stays near unity up to
-10 MHz, which needs either peaking or a closed-loop bandwidth of about
-28 MHz. Neither is a reason to move the compensation, so the row stays open
-in ``signoff/pending`` with its figure. The follower's own noise row is met
-(159 uV against 200).
+gave 40.8 uV with a phase margin of 63 deg at tt, so the row was met
+there. The centred core gives 38.5 uV (extracted and schematic alike),
+because its closed loop is 0.4 dB down at 5 MHz and 1.4 dB down at 10 MHz
+with 78 deg of phase margin, so less of the resistor's noise reaches the
+output near the top of the band.
+
+The bench now also prints ``source_loop_uv``, the resistor's 4kTR at the
+bench temperature integrated through the closed loop of the same run. In
+``signoff sim signoff/follower.toml noise --corner tt --schematic`` it reads
+38.491 uV against 38.486 uV measured, so the bench separates the source
+correctly and the shortfall is the loop's own response. The window was
+set for a closed loop that stays near unity up to 10 MHz, which needs
+either peaking or a closed-loop bandwidth of about 28 MHz. The centring
+asks for at least 58 deg and 11 dB at every corner, and the gain margin is
+the tightest of its figures, so neither is a reason to move the
+compensation. The row stays open in ``signoff/pending`` with its figure,
+and its limit is unchanged. The follower's own noise row is met (159 uV
+against 200).
 
 The spread at the fast-pfet hot corners on the full core
 --------------------------------------------------------
