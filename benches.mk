@@ -2,7 +2,7 @@
 
 SIGNOFF_JOBS ?= 3
 
-.PHONY: op-table crossings offset-mc model-report sizing
+.PHONY: op-table crossings offset-mc model-report sizing sizing-search
 
 # Operating-point table of the signal path at every corner, on the schematic
 op-table: all
@@ -36,3 +36,9 @@ SIZING_POINTS ?= 1
 SIZING_FLAGS ?=
 sizing: $(NETLISTS)
 	@$(PYTHON) -m tools.sizing $(POINTS) -j $(SIZING_JOBS) -p $(SIZING_POINTS) $(SIZING_FLAGS) --signoff $(SIGNOFF)
+
+# Local search of tools/sizing_search.toml from one of its points, every
+# point it runs recorded in runs/sizing.txt. SEARCH names the search.
+SEARCH ?= hot
+sizing-search: $(NETLISTS)
+	@$(PYTHON) -m tools.sizing_search $(SEARCH) -j 2 -p 3 --signoff $(SIGNOFF)

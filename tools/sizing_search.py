@@ -1,0 +1,243 @@
+"""Local sizing search"""
+
+import argparse
+import concurrent.futures
+import math
+import random
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tools import sizing
+
+TABLE = Path("tools/sizing_search.toml")
+
+# Size entries that a factor scales, by kind
+SCALED = {"W": 0, "L": 1, "area": None}
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Knob:
+    key: str
+    size: str
+    low: float
+    high: float
+
+
+@dataclass
+class Search:
+    name: str
+    base: str
+    seed: int
+    rounds: int
+    children: int
+    moves: int
+    step: float
+    knobs: list
+    targets: list
+    note: str = ""
+    shrink: float = 0.85
+    step_min: float = 0.02
+
+
+# Search table
+
+def read_searches(path):
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    unknown = set(table) - {"search"}
+    if unknown:
+        raise SearchError(f"{path}: unknown tables {sorted(unknown)}")
+    searches = {}
+    for entry in table.get("search", []):
+        name = entry.get("name")
+        if not name or name in searches:
+            raise SearchError(f"{path}: a search needs a name of its own ({name!r})")
+        knobs = []
+        for knob in entry.get("knob", []):
+            if knob.get("size") not in SCALED:
+                raise SearchError(f"search {name}: knob {knob.get('key')} scales {knob.get('size')!r}, "
+                                  f"not one of {sorted(SCALED)}")
+            if not 0 < knob["low"] <= 1 <= knob["high"]:
+                raise SearchError(f"search {name}: knob {knob['key']} needs low <= 1 <= high")
+            knobs.append(Knob(knob["key"], knob["size"], knob["low"], knob["high"]))
+        if not knobs:
+            raise SearchError(f"search {name} has no knob")
+        targets = entry.get("target", [])
+        for target in targets:
+            if set(target) - {"figure", "min", "max", "corners"} or "figure" not in target \
+                    or not ({"min", "max"} & set(target)):
+                raise SearchError(f"search {name}: target {target} needs a figure and a min or max")
+        if not targets:
+            raise SearchError(f"search {name} has no target")
+        searches[name] = Search(name, entry.get("base", "leaves"), entry.get("seed", 1), entry["rounds"],
+                                entry["children"], entry.get("moves", 3), entry.get("step", 0.15), knobs,
+                                targets, entry.get("note", ""), entry.get("shrink", 0.85),
+                                entry.get("step_min", 0.02))
+    return searches
+
+
+# Sizes from factors
+
+def base_sizes(search, points):
+    """Sizes of every knob's instances at the base point, read from the leaves where the point is silent."""
+    if search.base not in points:
+        raise SearchError(f"search {search.name} has no base point {search.base!r}")
+    point = points[search.base]
+    leaves = {path.name: path.read_text() for path in sorted(sizing.LEAVES.glob("*.sch"))}
+    sizes = {}
+    for knob in search.knobs:
+        for name in knob.key.split():
+            sizes[name] = point_size(point.sizes, name) or leaf_size(leaves, name)
+    return sizes
+
+
+def point_size(sizes, name):
+    for key, values in sizes.items():
+        if name in key.split():
+            return list(values)
+    return None
+
+
+def leaf_size(leaves, name):
+    for text in leaves.values():
+        block = sizing.instance_block(text, name)
+        if block:
+            start, end, symbol = block
+            keys = sizing.SIZE_KEYS[sizing.kind_of(symbol)]
+            values = [float(re.search(rf"(?<=[\s{{]){key}=([^\s}}]+)", text[start:end]).group(1))
+                      for key in keys]
+            return [int(value) if key == "nf" else value for key, value in zip(keys, values)]
+    raise SearchError(f"instance {name} is in no leaf")
+
+
+def scaled(values, size, factor):
+    """One instance's sizes with a factor on its width, length or area."""
+    out = list(values)
+    if len(out) == 1:
+        # A resistor has its length only
+        if size != "L":
+            raise SearchError(f"a resistor scales its L, not {size}")
+        out[0] = round(out[0] * factor, 2)
+    elif size == "area":
+        out[0] = round(out[0] * math.sqrt(factor), 2)
+        out[1] = round(out[1] * math.sqrt(factor), 2)
+    else:
+        out[SCALED[size]] = round(out[SCALED[size]] * factor, 2)
+    return out
+
+
+def sizes_of(search, base, factors):
+    """Point sizes for one set of knob factors."""
+    sizes = {}
+    for knob, factor in zip(search.knobs, factors):
+        for name in knob.key.split():
+            sizes[name] = scaled(sizes.get(name, base[name]), knob.size, factor)
+    return sizes
+
+
+# Cost
+
+def cost(search, figures, failures):
+    """Largest relative miss over the targets, negative when every target has margin."""
+    if failures:
+        return math.inf
+    worst = -math.inf
+    for target in search.targets:
+        for corner in target.get("corners", sizing.CORNERS):
+            value = figures.get(corner, {}).get(target["figure"])
+            if value is None:
+                return math.inf
+            if "max" in target:
+                worst = max(worst, value / target["max"] - 1)
+            if "min" in target:
+                worst = max(worst, 1 - value / target["min"])
+    return worst
+
+
+def children(search, parent, step, generator):
+    """Factor sets near the parent, each moving a few knobs in log steps."""
+    out = []
+    for _ in range(search.children):
+        factors = list(parent)
+        for index in generator.sample(range(len(search.knobs)), min(search.moves, len(search.knobs))):
+            knob = search.knobs[index]
+            moved = factors[index] * math.exp(generator.gauss(0, step))
+            factors[index] = min(knob.high, max(knob.low, moved))
+        out.append(factors)
+    return out
+
+
+# Run
+
+def run_search(search, points, jobs, parallel, signoff):
+    generator = random.Random(search.seed)
+    base = base_sizes(search, points)
+    digest = sizing.leaves_digest()
+    start = points[search.base].sizes
+
+    def evaluate(name, factors):
+        # Name only the instances that the factors move
+        sizes = dict(start)
+        sizes.update({name: values for name, values in sizes_of(search, base, factors).items()
+                      if values != base[name]})
+        point = sizing.run_point(sizing.Point(name, sizes), jobs, signoff)
+        with sizing.RECORD.open("a") as file:
+            file.write(sizing.record_line(point, digest) + "\n")
+        value = cost(search, point.figures, point.failures)
+        print(f"search: {sizing.summary(point)}, cost {value:.4f}", flush=True)
+        return value, point
+
+    best_factors = [1.0] * len(search.knobs)
+    best_cost, best = evaluate(f"{search.name}.r0", best_factors)
+    step = search.step
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
+        for round_index in range(1, search.rounds + 1):
+            sets = children(search, best_factors, step, generator)
+            runs = [pool.submit(evaluate, f"{search.name}.r{round_index}c{index}", factors)
+                    for index, factors in enumerate(sets, start=1)]
+            results = [run.result() for run in runs]
+            better = [(value, index) for index, (value, _) in enumerate(results) if value < best_cost]
+            if better:
+                value, index = min(better)
+                best_cost, best, best_factors = value, results[index][1], sets[index]
+                print(f"search: round {round_index}, best {best.name} at cost {best_cost:.4f}", flush=True)
+            else:
+                # Narrow the steps after a round that found nothing better
+                step = max(search.step_min, step * search.shrink)
+                print(f"search: round {round_index}, none better, step {step:.3f}", flush=True)
+    print(f"search: {search.name} ends at {best.name}, cost {best_cost:.4f}: {sizing.size_text(best.sizes)}")
+    return best, best_cost
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools.sizing_search", description="Search sizes near a point.")
+    parser.add_argument("name", help="search of the table to run")
+    parser.add_argument("--table", type=Path, default=TABLE, help=f"search table (default {TABLE})")
+    parser.add_argument("--points-table", type=Path, default=sizing.TABLE, help="table of the base point")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="simulations of one bench side by side")
+    parser.add_argument("-p", "--points", type=int, default=3, help="points run side by side")
+    parser.add_argument("--signoff", default="signoff", help="the sign-off command")
+    arguments = parser.parse_args(argv)
+    try:
+        searches = read_searches(arguments.table)
+        points = sizing.read_table(arguments.points_table)
+        if arguments.name not in searches:
+            raise SearchError(f"no search {arguments.name} in {arguments.table}")
+        search = searches[arguments.name]
+        sizing.WORK.mkdir(parents=True, exist_ok=True)
+        best, best_cost = run_search(search, points, arguments.jobs, arguments.points, arguments.signoff)
+    except (SearchError, sizing.SizingError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"search: error: {error}", file=sys.stderr)
+        return 1
+    return 0 if math.isfinite(best_cost) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
