@@ -164,3 +164,14 @@ def test_base_sizes_come_from_the_point_then_the_leaves(tmp_path, monkeypatch):
         sizing_search.base_sizes(search(knobs=[Knob("MO3", "W", 0.5, 2.0)]), points)
     with pytest.raises(SearchError, match="no base point"):
         sizing_search.base_sizes(search(knobs=knobs), {})
+
+
+def test_point_names_each_moved_instance_once():
+    start = {"MN1 MN2": [16.61, 3, 4], "RCP": [34.3]}
+    base = {"MN1": [16.61, 3, 4], "MN2": [16.61, 3, 4], "R1": [20]}
+    sizes = {"MN1": [16.61, 2.83, 4], "MN2": [16.61, 2.83, 4], "R1": [20]}
+    assert sizing_search.point_sizes(start, base, sizes) == {
+        "RCP": [34.3], "MN1": [16.61, 2.83, 4], "MN2": [16.61, 2.83, 4]}
+    sizes["MN2"] = [16.61, 3, 4]
+    assert sizing_search.point_sizes(start, base, sizes) == {
+        "MN2": [16.61, 3, 4], "RCP": [34.3], "MN1": [16.61, 2.83, 4]}

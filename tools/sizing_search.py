@@ -142,6 +142,18 @@ def sizes_of(search, base, factors):
     return sizes
 
 
+def point_sizes(start, base, sizes):
+    """The base point's sizes with the moved instances taken out of its keys and named once."""
+    moved = {name: values for name, values in sizes.items() if values != base[name]}
+    out = {}
+    for key, values in start.items():
+        kept = [name for name in key.split() if name not in moved]
+        if kept:
+            out[" ".join(kept)] = values
+    out.update(moved)
+    return out
+
+
 # Cost
 
 def cost(search, figures, failures):
@@ -183,10 +195,7 @@ def run_search(search, points, jobs, parallel, signoff):
     start = points[search.base].sizes
 
     def evaluate(name, factors):
-        # Name only the instances that the factors move
-        sizes = dict(start)
-        sizes.update({name: values for name, values in sizes_of(search, base, factors).items()
-                      if values != base[name]})
+        sizes = point_sizes(start, base, sizes_of(search, base, factors))
         point = sizing.run_point(sizing.Point(name, sizes), jobs, signoff)
         with sizing.RECORD.open("a") as file:
             file.write(sizing.record_line(point, digest) + "\n")
