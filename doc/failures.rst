@@ -791,13 +791,75 @@ the two ends at ff_hot and 1.10 at each end at fs_hot, and its spread over
 it 1.14 and 1.10 at those corners (schematic).
 
 Whether the floor exceeds 1.3: with a flat input stage it does not, and
-on the full core each hot corner reaches 1.3 on its own (fs_hot 1.24 at
-floor.10, ff_hot 1.298 at pairs.9). No point holds both fast-pfet hot
-corners at 1.3 or below, and none holds either of them together with the
-spread at tt and ss_cold, the gain margin and the crossing. Over these
-sweeps, the full core's floor at ff_hot and fs_hot together, with the
-other rows held, is 1.33 to 1.35. That is a finding over the points run,
-not a proof, so the locked row stays open in ``signoff/pending`` with its
-best extracted figure and without ``out_of_reach``. The spread at ss_cold
-and sf_hot, where it is met, is held by the project's row
-``gbw_spread_slow_pfet``.
+on the full core each hot corner reached 1.3 on its own in these sweeps
+(fs_hot 1.24 at floor.10, ff_hot 1.298 at pairs.9). None of them held both
+fast-pfet hot corners at 1.3 with the other rows, which each moved one or
+two sizes at a time. The local search below moves many sizes together and
+does reach 1.3 at every corner.
+
+Local search for the spread at every corner
+-------------------------------------------
+
+``make sizing-search`` (``tools/sizing_search.py``, with its searches in
+``tools/sizing_search.toml``) starts from a point of ``tools/sizing.toml``
+and scales groups of instances by factors within set bounds. Each round
+writes six children of the best point so far, each moving three of the
+factors by a log-normal step, and runs them as ``make sizing`` points. A
+child is kept when it lowers the cost, which is the largest relative miss
+over a list of targets, so a point with margin on every target has a
+negative cost. The step narrows by a set factor after a round that finds
+nothing better. Every point is a line of ``runs/sizing.txt``. The targets
+were the spread at 1.28 at every corner (about 0.02 below the row, for
+extraction), the GBW at 8.8 MHz, the phase margin at 58 deg, the gain
+margin at 11 dB and the ramp error at 4 mV at the five corners, and the
+crossing at ss_cold with res and cap low at 55 deg and 10.3 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 40 42
+
+   * - Search
+     - Points
+     - Knobs and start
+     - Best point (schematic)
+   * - hot
+     - 115
+     - the 16 widths, lengths and passives of the section above, from the
+       kept point, seed 1; stopped after round 19 with its step below 0.03
+     - hot.r13c3: spread 1.244 tt, 1.260 ss_cold, 1.292 ff_hot, 1.220
+       sf_hot, 1.294 fs_hot; crossing 55.9 deg and 10.38 dB
+   * - hot2
+     - 61
+     - the pair lengths and both tails added, from hot.r13c3 (point S13),
+       seed 2; stopped after round 10
+     - hot2.r8c4: spread 1.257, 1.278, 1.278, 1.208 and 1.277; GBW
+       8.86 MHz at fs_hot; crossing 55.4 deg and 10.40 dB
+   * - hot3
+     - 85
+     - the crossing targets raised to 58 deg and 11.1 dB, which extraction
+       took from the kept point, from hot2.r8c4 (point S2), seed 3; stopped
+       after round 14
+     - hot3.r3c5: crossing 58.4 deg and 10.95 dB, with the spread at
+       1.296 at ss_cold and 1.289 at fs_hot
+
+The first rounds of hot narrowed the floating N pair (16 to 12.7 um, later
+10.1 um) and widened the summing mirror (94 to 135, later 144 um). That
+lowered the spread at every corner together and took the crossing's phase
+margin from 62.8 to 59.6 deg. The later moves traded the crossing against
+the hot corners: a wider N pair, wider P cascodes, a longer O2 (0.27 um),
+a wider O1 and a shorter RCP each lowered ff_hot or fs_hot by 0.006 to
+0.025 and cost the crossing 0.1 to 1.8 deg. In hot2 the N pair at L = 2.83 um brought ff_hot and
+fs_hot to 1.279 and raised tt and ss_cold to 1.257 and 1.279, so the four
+corners now stand within 0.002 of each other. hot3 shows the trade from the
+other side. No point held the crossing at 58 deg with the spread at 1.28.
+
+hot2.r8c4, with its finger widths on the 0.01 um grid, is the design. The
+layout script drew it at 111.6 x 115.0 um (12,837 um2) with no DRC error and
+an LVS match. ``signoff run signoff/follower.toml`` on its extracted core
+meets every locked row, and the spread is 1.263 at tt, 1.276 at ss_cold,
+1.288 at ff_hot, 1.212 at sf_hot and 1.293 at fs_hot. The cost of the move
+is the crossing at ss_cold with res and cap low, which ``make crossings``
+now gives 52.7 deg and 9.48 dB against 59.8 deg and 10.42 dB on the kept
+point, so it stands in ``signoff/pending``. The crossing at ff_hot with
+res and cap high reads 1.400 against 1.414, and the one at low supply
+meets the spread (1.248 against 1.302).

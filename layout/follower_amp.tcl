@@ -5,10 +5,10 @@
 # drain, gate, source and body nets, and the group that places it. The leaves
 # share no inner net name, so their nets keep their own names here.
 set devices {
-    XMN1         nfet_01v8_lvt  15    3     4    dn1      inn      cn       cn       pair_n
-    XMN2         nfet_01v8_lvt  15    3     4    dn2      inp      cn       cn       pair_n
-    XMP1         pfet_01v8_lvt  48    2     8    dp1      inn      cp       cp       pair_p
-    XMP2         pfet_01v8_lvt  48    2     8    dp2      inp      cp       cp       pair_p
+    XMN1         nfet_01v8_lvt  16.6  2.83  4    dn1      inn      cn       cn       pair_n
+    XMN2         nfet_01v8_lvt  16.6  2.83  4    dn2      inp      cn       cn       pair_n
+    XMP1         pfet_01v8_lvt  47.28 2     8    dp1      inn      cp       cp       pair_p
+    XMP2         pfet_01v8_lvt  47.28 2     8    dp2      inp      cp       cp       pair_p
     XMTAILN      nfet_01v8      36    0.5   6    cn       tailn    vss      vss      input_n
     XMTAILP      pfet_01v8      60    0.5   6    cp       tailp    vdd      vdd      tail_p
     XMSWITCHN    nfet_01v8      5     0.5   1    mp       switchn  cn       vss      input_n
@@ -28,8 +28,8 @@ set devices {
     XMTN_REP     nfet_01v8      36    0.5   6    sna      tailn    vss      vss      bias_n
     XMSWN_REP    nfet_01v8      10    0.5   1    switchn  switchn  sna      vss      bias_n
     XMCN_REP     nfet_01v8      2     0.5   1    cnx      cnx      vss      vss      bias_n
-    XMFN_REP     nfet_01v8_lvt  8     0.5   2    floatn   floatn   fna      vss      bias_n
-    XMO2_REP     nfet_01v8_lvt  32    0.25  4    fna      fna      vss      vss      bias_n
+    XMFN_REP     nfet_01v8_lvt  5.38  0.5   2    floatn   floatn   fna      vss      bias_n
+    XMO2_REP     nfet_01v8_lvt  37    0.26  4    fna      fna      vss      vss      bias_n
     XMTP_REF     pfet_01v8      50    0.5   5    tailp    tailp    vdd      vdd      tail_p
     XMSO_TN      pfet_01v8      50    0.5   5    tailn    tailp    vdd      vdd      tail_p
     XMSO_CN      pfet_01v8      25    0.5   5    cascn    tailp    vdd      vdd      tail_p
@@ -38,35 +38,35 @@ set devices {
     XMTP_REP     pfet_01v8      60    0.5   6    spa      tailp    vdd      vdd      tail_p
     XMSWP_REP    pfet_01v8      20    0.5   2    switchp  switchp  spa      vdd      misc_p
     XMCP_REP     pfet_01v8      5     0.5   1    cpx      cpx      vdd      vdd      misc_p
-    XMO1_REP     pfet_01v8_lvt  60    0.5   10   fpa      fpa      vdd      vdd      misc_p
-    XMSRC_REF    pfet_01v8      46.5  2     5    srcp     srcp     vdd      vdd      source_ref
-    XMFP_REP     pfet_01v8_lvt  12    0.35  3    floatp   floatp   fpa      fpa      float_rep
+    XMO1_REP     pfet_01v8_lvt  69.5  0.5   10   fpa      fpa      vdd      vdd      misc_p
+    XMSRC_REF    pfet_01v8      41.6  2     5    srcp     srcp     vdd      vdd      source_ref
+    XMFP_REP     pfet_01v8_lvt  14.79 0.36  3    floatp   floatp   fpa      fpa      float_rep
 
-    XMSRC1       pfet_01v8      200   2     20   dn1      srcp     vdd      vdd      source
-    XMSRC2       pfet_01v8      200   2     20   dn2      srcp     vdd      vdd      source
-    XMCP1        pfet_01v8      40    0.5   4    x1       cascp    dn1      vdd      misc_p
-    XMCP2        pfet_01v8      40    0.5   4    gp       cascp    dn2      vdd      misc_p
-    XMFLP1       pfet_01v8_lvt  24    0.35  6    y1       floatp   x1       x1       float_p
-    XMFLN1       nfet_01v8_lvt  16    0.5   4    x1       floatn   y1       vss      sum_n
-    XMABP        pfet_01v8_lvt  24    0.35  6    gn       floatp   gp       gp       class_ab_p
-    XMABN        nfet_01v8_lvt  16    0.5   4    gp       floatn   gn       vss      sum_n
+    XMSRC1       pfet_01v8      194   2     20   dn1      srcp     vdd      vdd      source
+    XMSRC2       pfet_01v8      194   2     20   dn2      srcp     vdd      vdd      source
+    XMCP1        pfet_01v8      43.04 0.5   4    x1       cascp    dn1      vdd      misc_p
+    XMCP2        pfet_01v8      43.04 0.5   4    gp       cascp    dn2      vdd      misc_p
+    XMFLP1       pfet_01v8_lvt  29.58 0.36  6    y1       floatp   x1       x1       float_p
+    XMFLN1       nfet_01v8_lvt  10.76 0.5   4    x1       floatn   y1       vss      sum_n
+    XMABP        pfet_01v8_lvt  29.58 0.36  6    gn       floatp   gp       gp       class_ab_p
+    XMABN        nfet_01v8_lvt  10.76 0.5   4    gp       floatn   gn       vss      sum_n
     XMCN1        nfet_01v8      20    0.5   4    y1       cascn    dp1      vss      sum_n
     XMCN2        nfet_01v8      20    0.5   4    gn       cascn    dp2      vss      sum_n
-    XMM1         nfet_01v8      94    1.5   10   dp1      y1       vss      vss      sum_mirror
-    XMM2         nfet_01v8      94    1.5   10   dp2      y1       vss      vss      sum_mirror
+    XMM1         nfet_01v8      144   1.5   10   dp1      y1       vss      vss      sum_mirror
+    XMM2         nfet_01v8      144   1.5   10   dp2      y1       vss      vss      sum_mirror
 
-    XMO1         pfet_01v8_lvt  180   0.5   36   out      gp       vdd      vdd      output_p
-    XMO2         nfet_01v8_lvt  40    0.25  8    out      gn       vss      vss      output_n
+    XMO1         pfet_01v8_lvt  208.44 0.5   36   out      gp       vdd      vdd      output_p
+    XMO2         nfet_01v8_lvt  46.24 0.26  8    out      gn       vss      vss      output_n
 }
 
 # Capacitors and resistors
 # A capacitor lists its top plate first. Resistor bodies lie on the substrate.
 set passives {
-    XC1          cap_mim_m3_1       {w 22.7 l 22.7}   gp       miller_p   miller_c
-    XC2          cap_mim_m3_1       {w 22.7 l 22.7}   gn       miller_n   miller_c
-    XR1          res_high_po_1p41   {l 20}        out      miller_p   miller_r
-    XR2          res_high_po_1p41   {l 20}        out      miller_n   miller_r
-    XRCP         res_high_po_0p35   {l 40}        cascp    cpx        bias_r
+    XC1          cap_mim_m3_1       {w 22.76 l 22.76}   gp       miller_p   miller_c
+    XC2          cap_mim_m3_1       {w 22.76 l 22.76}   gn       miller_n   miller_c
+    XR1          res_high_po_1p41   {l 18.77}        out      miller_p   miller_r
+    XR2          res_high_po_1p41   {l 18.77}        out      miller_n   miller_r
+    XRCP         res_high_po_0p35   {l 34.3}        cascp    cpx        bias_r
     XRCN         res_high_po_0p35   {l 32}        cnx      cascn      bias_r
 }
 

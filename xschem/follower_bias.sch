@@ -20,9 +20,9 @@ T {P tail gate, 10/12 of MTAILP} 720 -2460 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the P reference} 1620 -2460 0 0 0.25 0.25 {layer=8}
 T {N tail gate, 10/12 of MTAILN, away from the ibias pin} 1620 -2260 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the reference} 2520 -2260 0 0 0.25 0.25 {layer=8}
-T {1:4.3 of the summing sources} 2520 -2460 0 0 0.25 0.25 {layer=8}
-T {P cascode at 1:8} 720 -1740 0 0 0.25 0.25 {layer=8}
-T {about 37 kOhm, 0.19 V across the summing sources} 720 -1540 0 0 0.25 0.25 {layer=8}
+T {1:4.7 of the summing sources} 2520 -2460 0 0 0.25 0.25 {layer=8}
+T {P cascode at 1:8.6} 720 -1740 0 0 0.25 0.25 {layer=8}
+T {about 32 kOhm, 0.16 V across the summing sources} 720 -1540 0 0 0.25 0.25 {layer=8}
 T {5 uA copy of the reference} 720 -1340 0 0 0.25 0.25 {layer=8}
 T {5 uA copy of the P reference} 1620 -1740 0 0 0.25 0.25 {layer=8}
 T {about 30 kOhm, 0.15 V across the summing mirror, keeps the P pair saturated at the low end} 1620 -1540 0 0 0.25 0.25 {layer=8}
@@ -234,7 +234,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -2440 0 0 {name=MSRC_REF
-W=46.5
+W=41.6
 L=2
 nf=5
 mult=1
@@ -262,7 +262,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 -1520 0 0 {name=RCP
-L=40
+L=34.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -314,7 +314,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1720 0 0 {name=MO1_REP
-W=60
+W=69.5
 L=0.5
 nf=10
 mult=1
@@ -328,8 +328,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1520 0 0 {name=MFP_REP
-W=12
-L=0.35
+W=14.79
+L=0.36
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -370,7 +370,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -800 0 0 {name=MFN_REP
-W=8
+W=5.38
 L=0.5
 nf=2
 mult=1
@@ -384,8 +384,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MO2_REP
-W=32
-L=0.25
+W=37
+L=0.26
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

@@ -9,7 +9,7 @@ T {Input pairs} 440 -1500 0 0 0.4 0.4 {}
 T {Tail sources} 440 -1060 0 0 0.4 0.4 {}
 T {Current switches} 440 -820 0 0 0.4 0.4 {}
 T {1:3 mirrors} 440 -580 0 0 0.4 0.4 {}
-T {plateaus balanced at 105 C, L = 3 keeps its pole off the GBW, body on source} 720 -1400 0 0 0.25 0.25 {layer=8}
+T {L = 2.83 um lifts the top end at 105 C, long enough to keep its pole off the GBW, body on source} 720 -1400 0 0 0.25 0.25 {layer=8}
 T {matches MN1} 720 -1200 0 0 0.25 0.25 {layer=8}
 T {IC about 3 at 6 uA, body on source, 1.6 mV pair sigma} 1620 -1400 0 0 0.25 0.25 {layer=8}
 T {matches MP1} 1620 -1200 0 0 0.25 0.25 {layer=8}
@@ -82,8 +82,8 @@ C {devices/opin.sym} 80 -1210 0 0 {name=p10 lab=dp2}
 C {devices/iopin.sym} 80 -1180 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 80 -1150 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -1380 0 0 {name=MN1
-W=15
-L=3
+W=16.6
+L=2.83
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -96,8 +96,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -1180 0 0 {name=MN2
-W=15
-L=3
+W=16.6
+L=2.83
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -110,7 +110,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1380 0 0 {name=MP1
-W=48
+W=47.28
 L=2
 nf=8
 mult=1
@@ -124,7 +124,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1180 0 0 {name=MP2
-W=48
+W=47.28
 L=2
 nf=8
 mult=1

@@ -11,17 +11,17 @@ T {Floating current source} 440 -1240 0 0 0.4 0.4 {}
 T {Class-AB control} 1340 -1240 0 0 0.4 0.4 {}
 T {N cascodes} 440 -800 0 0 0.4 0.4 {}
 T {Summing mirror} 440 -560 0 0 0.4 0.4 {}
-T {43 uA at L = 2 um, sets the summing sources' offset share} 720 -1620 0 0 0.25 0.25 {layer=8}
+T {44 uA at L = 2 um, sets the summing sources' offset share} 720 -1620 0 0 0.25 0.25 {layer=8}
 T {matches MSRC1} 1620 -1620 0 0 0.25 0.25 {layer=8}
 T {P cascode, about 0.1 V Vds,sat} 720 -1380 0 0 0.25 0.25 {layer=8}
 T {matches MCP1} 1620 -1380 0 0 0.25 0.25 {layer=8}
 T {floating source, copies MABP so both branches match} 720 -1140 0 0 0.25 0.25 {layer=8}
 T {floating source, copies MABN} 720 -940 0 0 0.25 0.25 {layer=8}
 T {wide, holds its gm from gate to gate at the range ends, body on source} 1620 -1140 0 0 0.25 0.25 {layer=8}
-T {wide, as MABP} 1620 -940 0 0 0.25 0.25 {layer=8}
+T {narrower than MABP, which flattens the GBW over the range at 105 C} 1620 -940 0 0 0.25 0.25 {layer=8}
 T {N cascode, about 0.1 V Vds,sat} 720 -700 0 0 0.25 0.25 {layer=8}
 T {matches MCN1} 1620 -700 0 0 0.25 0.25 {layer=8}
-T {wide at L = 1.5 um for a low dp, the largest gain in phase margin} 720 -460 0 0 0.25 0.25 {layer=8}
+T {wide at L = 1.5 um, at least 90 mV inside saturation at every corner} 720 -460 0 0 0.25 0.25 {layer=8}
 T {matches MM1} 1620 -460 0 0 0.25 0.25 {layer=8}
 N 520 -1630 520 -1660 {lab=vdd}
 N 520 -1570 520 -1540 {lab=dn1}
@@ -85,7 +85,7 @@ C {devices/opin.sym} 80 -1400 0 0 {name=p11 lab=gn}
 C {devices/iopin.sym} 80 -1370 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} 80 -1340 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=MSRC1
-W=200
+W=194
 L=2
 nf=20
 mult=1
@@ -99,7 +99,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1600 0 0 {name=MSRC2
-W=200
+W=194
 L=2
 nf=20
 mult=1
@@ -113,7 +113,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1360 0 0 {name=MCP1
-W=40
+W=43.04
 L=0.5
 nf=4
 mult=1
@@ -127,7 +127,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1360 0 0 {name=MCP2
-W=40
+W=43.04
 L=0.5
 nf=4
 mult=1
@@ -141,8 +141,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -1120 0 0 {name=MFLP1
-W=24
-L=0.35
+W=29.58
+L=0.36
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -155,7 +155,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -920 0 0 {name=MFLN1
-W=16
+W=10.76
 L=0.5
 nf=4
 mult=1
@@ -169,8 +169,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1120 0 0 {name=MABP
-W=24
-L=0.35
+W=29.58
+L=0.36
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -183,7 +183,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -920 0 0 {name=MABN
-W=16
+W=10.76
 L=0.5
 nf=4
 mult=1
@@ -225,7 +225,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -440 0 0 {name=MM1
-W=94
+W=144
 L=1.5
 nf=10
 mult=1
@@ -239,7 +239,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -440 0 0 {name=MM2
-W=94
+W=144
 L=1.5
 nf=10
 mult=1
