@@ -65,9 +65,9 @@ Each figure names its source:
 
 The extracted and model figures below are from one run, ``signoff run
 signoff/follower.toml`` of 2026-12-25 on this revision (SIGNOFF OPEN: the
-GBW spread at ff_hot and fs_hot and the source resistor's noise row are
-open). Offset is the sigma of 30 mismatch samples at tt, and noise and
-quiescent current are at tt only.
+source resistor's noise row is open, and every locked row is met). Offset
+is the sigma of 30 mismatch samples at tt, and noise and quiescent current
+are at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -83,112 +83,112 @@ quiescent current are at tt only.
      - Schematic, worst
    * - smallest GBW over the range (MHz)
      - at least 8
-     - 12.23
-     - 12.07
-     - 10.99
-     - 9.27
-     - 8.39
+     - 12.05
+     - 11.90
+     - 11.23
+     - 9.76
+     - 8.43
      - extracted
      - 8.86 (fs_hot)
    * - GBW spread over the range
      - at most 1.3
-     - 1.241
-     - 1.235
-     - 1.355
-     - 1.269
-     - 1.348
+     - 1.263
+     - 1.276
+     - 1.288
+     - 1.212
+     - 1.293
      - extracted
-     - 1.345 (ff_hot)
+     - 1.278 (ss_cold)
    * - smallest phase margin (deg)
      - at least 55
-     - 78.2
-     - 75.3
-     - 75.6
-     - 81.4
-     - 85.5
+     - 73.4
+     - 68.1
+     - 70.9
+     - 77.5
+     - 82.6
      - extracted
-     - 76.6 (ff_hot)
+     - 71.1 (ss_cold)
    * - smallest gain margin (dB)
      - at least 10
-     - 11.46
-     - 11.27
-     - 12.01
-     - 12.07
-     - 11.61
+     - 12.16
+     - 11.40
+     - 12.89
+     - 12.83
+     - 12.98
      - extracted
-     - 11.78 (fs_hot)
+     - 12.45 (ss_cold)
    * - supply rejection at 500 kHz (dB)
      - at least 20
      - 33.6
-     - 32.9
-     - 34.2
+     - 33.3
+     - 34.0
      - 31.7
      - 31.8
      - extracted
      - 32.3 (sf_hot)
    * - supply rejection at 10 kHz (dB)
      - at least 50 (stretch)
-     - 67.4
-     - 66.4
-     - 56.6
-     - 65.3
-     - 54.3
+     - 67.1
+     - 66.5
+     - 54.5
+     - 65.0
+     - 52.1
      - extracted
-     - 53.0 (fs_hot)
+     - 50.9 (fs_hot)
    * - 0.3 V to 1.3 V step, settled to 1 mV (ns)
      - at most 500
-     - 128
-     - 124
-     - 109
-     - 150
-     - 173
+     - 120
+     - 113
+     - 104
+     - 139
+     - 169
      - extracted
-     - 166 (fs_hot)
+     - 162 (fs_hot)
    * - model's settling time against the transistors' (%)
      - at most 15
-     - 1.7
-     - 1.1
      - 0.4
-     - 0.2
-     - 3.4
+     - 4.8
+     - 0.7
+     - 1.8
+     - 2.9
      - model and extracted
-     - 3.0 (fs_hot)
+     - 5.4 (ss_cold)
    * - largest error while following a ramp (mV)
      - at most 5
-     - 0.59
-     - 0.52
-     - 1.21
-     - 0.78
-     - 2.02
+     - 0.61
+     - 0.53
+     - 1.31
+     - 0.80
+     - 3.43
      - extracted
-     - 1.81 (fs_hot)
+     - 3.20 (fs_hot)
    * - input level of that largest error (V)
      - 
-     - 0.10
+     - 0.97
      - 0.41
-     - 1.39
-     - 0.10
+     - 1.40
+     - 0.28
      - 0.10
      - extracted
      - 
    * - start-up after a 1 us supply ramp (us)
      - at most 5
-     - 0.003
+     - 0.002
      - 0
-     - 0.004
-     - 0.008
-     - 0.013
+     - 0.005
+     - 0.007
+     - 0.017
      - extracted
-     - 0.010 (fs_hot)
+     - 0.014 (fs_hot)
    * - smallest loop gain at 1 kHz (dB)
      - at least 50 (stretch, own)
-     - 73.2
-     - 79.7
-     - 42.9
-     - 66.3
-     - 36.1
+     - 71.6
+     - 78.6
+     - 41.2
+     - 64.7
+     - 34.8
      - extracted
-     - 35.9 (fs_hot)
+     - 34.6 (fs_hot)
 
 .. list-table::
    :header-rows: 1
@@ -199,52 +199,57 @@ quiescent current are at tt only.
      - Schematic
    * - offset sigma at 0.2 V, mid-rail and VDD-0.2 V (mV)
      - at most 4
-     - 2.47, 2.19, 1.73
-     - 2.72, 2.22, 1.65
+     - 2.43, 1.89, 1.59
+     - 2.57, 2.07, 1.56
    * - supply current at mid-rail, reference included (uA)
      - at most 500
-     - 244
-     - 244
+     - 247
+     - 247
    * - largest error while following a ramp, typical row (mV)
      - at most 5
+     - 0.61
      - 0.59
-     - 0.57
    * - output noise, 1 kHz to 10 MHz (uV rms)
      - at most 200 (stretch)
-     - 159
-     - 159
+     - 161
+     - 161
    * - noise of the 10 kOhm source resistor at the output (uV rms)
      - 39.9 to 41.5 (own)
-     - 38.5
-     - 38.5
+     - 38.8
+     - 38.8
+   * - 4kTR of the source through the closed loop of the same run (uV rms)
+     - 
+     - 38.8
+     - 38.8
    * - GBW spread over the range, typical row (the P switch fault's row)
      - at most 1.3 (own)
-     - 1.241
-     - 1.234
+     - 1.263
+     - 1.257
 
 The spread at ss_cold and sf_hot is also held by a row of the project's own
-(``gbw_spread_slow_pfet``, at most 1.3), because the locked row is open at
-the fast-pfet hot corners.
+(``gbw_spread_slow_pfet``, at most 1.3), which gated CI there while the
+locked row was still open at the fast-pfet hot corners.
 
 Over 200 fixed-seed mismatch samples at tt (``make offset-mc``) the
 extracted core's offset sigma is 2.64, 2.23 and 1.72 mV, and the worst
 sample is 7.7 mV.
 
 The output noise is from ``.noise`` with the 10 kOhm source resistor made
-noiseless. With it noisy the output noise rises by 38.5 uV rms in
+noiseless. With it noisy the output noise rises by 38.8 uV rms in
 quadrature, against 40.7 uV of 4kTR over that band. The difference is the
 follower's closed loop, which is 0.4 dB down at 5 MHz and 1.4 dB down at
-10 MHz at tt, so the row of the project's own that holds this figure to
-39.9 to 41.5 uV is open.
+10 MHz at tt. The bench integrates the resistor's 4kTR through the closed
+loop that the same run measures, and gets 38.8 uV as well, so the row of
+the project's own that holds the share to 39.9 to 41.5 uV is open.
 
 The start-up row counts from the end of the 1 us ramp, so it reads at most
-13 ns. The bench also prints the time from the start of the ramp: 1.00 us
-at tt and 0.89 us at ss_cold.
+17 ns. The bench also prints the time from the start of the ramp: 1.00 us
+at tt and 0.86 us at ss_cold.
 
-The largest ramp error falls at the 0.1 V end at tt, sf_hot and fs_hot, at
-the P-side hand-over (0.41 V) at ss_cold and near the top at ff_hot. The
-GBW spread at ff_hot and fs_hot misses its limit and is listed in
-``signoff/pending``. The GBW at fs_hot is met with 5% to spare.
+The largest ramp error falls at the 0.1 V end at fs_hot, near mid-rail at
+tt, at the P-side hand-over (0.41 V and 0.28 V) at ss_cold and sf_hot and
+near the top at ff_hot. The GBW spread is met at every corner, with 0.007
+to spare at fs_hot. The GBW at fs_hot is met with 5% to spare.
 
 Range ends
 ----------
@@ -270,52 +275,53 @@ the schematic's in parentheses.
      - Top loss against mid-rail
      - Spread, 0.2 V to VDD-0.2 V
    * - tt
-     - 1.158 (1.156)
-     - 1.045 (1.044)
-     - 1.054 (1.053)
-     - 1.145 (1.140)
-     - 0.977 (0.981)
-     - 0.974 (0.976)
-     - 1.241 (1.234)
+     - 1.184 (1.181)
+     - 1.041 (1.040)
+     - 1.033 (1.032)
+     - 1.123 (1.119)
+     - 0.979 (0.981)
+     - 0.921 (0.922)
+     - 1.263 (1.257)
    * - ss_cold
-     - 1.165 (1.164)
-     - 1.013 (1.014)
+     - 1.209 (1.208)
+     - 1.012 (1.012)
      - 1.014 (1.012)
-     - 1.084 (1.083)
-     - 1.058 (1.056)
-     - 0.985 (0.981)
-     - 1.235 (1.237)
+     - 1.072 (1.070)
+     - 1.074 (1.071)
+     - 0.953 (0.948)
+     - 1.276 (1.278)
    * - ff_hot
-     - 1.103 (1.103)
-     - 1.186 (1.179)
-     - 1.081 (1.079)
-     - 1.254 (1.246)
-     - 1.099 (1.102)
-     - 1.139 (1.140)
-     - 1.194 (1.185)
+     - 1.086 (1.085)
+     - 1.172 (1.167)
+     - 1.053 (1.052)
+     - 1.223 (1.216)
+     - 1.064 (1.067)
+     - 1.077 (1.077)
+     - 1.201 (1.192)
    * - sf_hot
-     - 1.093 (1.088)
-     - 1.065 (1.065)
-     - 1.084 (1.085)
-     - 1.170 (1.165)
-     - 0.984 (0.989)
-     - 1.072 (1.079)
-     - 1.189 (1.178)
+     - 1.120 (1.116)
+     - 1.061 (1.060)
+     - 1.056 (1.056)
+     - 1.149 (1.144)
+     - 0.986 (0.991)
+     - 1.006 (1.012)
+     - 1.212 (1.201)
    * - fs_hot
-     - 1.082 (1.075)
-     - 1.246 (1.236)
-     - 1.059 (1.047)
-     - 1.272 (1.264)
-     - 1.115 (1.104)
-     - 1.114 (1.100)
-     - 1.210 (1.204)
+     - 1.061 (1.055)
+     - 1.219 (1.211)
+     - 1.044 (1.034)
+     - 1.239 (1.232)
+     - 1.068 (1.058)
+     - 1.068 (1.055)
+     - 1.212 (1.208)
 
 At ff_hot and fs_hot the range-end losses set the spread. At the low end
-O2 carries the idle current with 0.1 V across it, and at L = 0.25 um it is
-within 11 mV of saturation there (``doc/operating_points.rst``). At the top
+O2 carries the idle current with 0.1 V across it, and at L = 0.26 um it is
+within 9 mV of saturation there (``doc/operating_points.rst``). At the top
 the N pair takes its four tails from the summing sources, and the
-class-AB control is left with about 22 uA. At tt and ss_cold the smallest
-GBW lies near mid-rail, between the two hand-overs. The design failures
+class-AB control is left with about 25 uA. At tt and ss_cold the smallest
+GBW lies near mid-rail, between the two hand-overs, so the spread there is
+the same over 0.2 V to VDD-0.2 V. The design failures
 document gives the sweeps made on each factor.
 
 .. figure:: loop_vs_input.png
@@ -405,60 +411,69 @@ time, the swing and the noise. From the run above:
      - sf_hot
      - fs_hot
    * - settling, model (ns)
-     - 125.5
-     - 122.4
-     - 109.5
-     - 150.0
-     - 167.6
+     - 119.2
+     - 107.7
+     - 105.2
+     - 141.7
+     - 163.8
    * - settling, transistors (ns)
-     - 127.6
-     - 123.8
-     - 109.0
-     - 150.2
-     - 173.4
+     - 119.6
+     - 113.1
+     - 104.5
+     - 139.2
+     - 168.8
    * - Miller integrator at 1.3 V (MHz)
-     - 14.6
-     - 14.6
-     - 12.5
-     - 10.7
-     - 10.2
+     - 15.1
+     - 15.3
+     - 12.3
+     - 11.3
+     - 10.0
    * - slew rate up, mid-rail (V/us)
-     - 8.7
+     - 8.5
      - 9.7
-     - 11.0
-     - 7.7
-     - 8.0
+     - 10.7
+     - 7.6
+     - 7.8
    * - slew time, 0.3 V to 1.3 V (ns)
-     - 102
-     - 98
-     - 91
-     - 103
-     - 121
+     - 104
+     - 99
+     - 94
+     - 104
+     - 125
+   * - systematic offset, mid-rail (mV)
+     - -0.09
+     - -0.04
+     - -0.24
+     - -0.19
+     - 2.28
    * - gain error at 1.3 V (mV)
      - 0.10
      - 0.09
-     - 1.41
-     - 0.14
-     - 2.98
+     - 2.15
+     - 0.15
+     - 4.97
    * - output within 1 mV of the input, DC (V)
      - 0.00 to 1.80
      - 0.00 to 1.62
-     - 0.04 to 1.97
+     - 0.06 to 1.96
      - 0.01 to 1.62
-     - 0.13 to 1.59
+     - 1.54 to 1.58
    * - output noise, 1 kHz to 10 MHz (uV rms)
-     - 159
+     - 161
      - 119
-     - 183
-     - 177
      - 186
+     - 179
+     - 190
 
 The model's noise integrates the same ``.noise`` density as the noise row,
-and agrees with the bench's figure at tt to 0.04 uV. The model lands within
-3.4% of the transistors at every corner, and a model with one slew rate and
-the mid-rail loop is 12% to 18% high at tt, ff_hot and sf_hot, 5% at
-ss_cold and 8% at fs_hot (row "settling, one slew rate and mid-rail loop"
-of ``make model-report``). The attempts that led to this model are
+and agrees with the bench's figure at tt to 0.1 uV. The model lands within
+4.8% of the transistors at every corner, and a model with one slew rate and
+the mid-rail loop is 12% to 24% high (row "settling, one slew rate and
+mid-rail loop" of ``make model-report``). At fs_hot the loop gain at 1 kHz
+falls to 34.8 dB, with the P summing stack in triode, so the systematic
+offset there is 2.3 mV and the gain error at 1.3 V 5.0 mV. The output then stays
+within 1 mV of the input only near 1.55 V, while the ramp error row (at most
+5 mV) is met at 3.4 mV. The attempts that led to this model are
 in the design failures document.
 
 .. figure:: model_step.png
@@ -474,8 +489,8 @@ at high inputs the P pair's into the N pair. Each switch starts to conduct
 when its pair's common source reaches the tail's saturation edge. Its gate
 voltage comes from a replica of the switch stacked on a replica tail that
 is held just inside triode. At ss_cold both pairs carry at least 90% of
-their tails over 85 mV of input, and the gain of the ring of switches and
-mirrors stays at most 0.013, so it cannot latch. The ``handover`` and
+their tails over 95 mV of input, and the gain of the ring of switches and
+mirrors stays at most 0.011, so it cannot latch. The ``handover`` and
 ``tails`` benches check both at every corner.
 
 Biasing
@@ -483,7 +498,7 @@ Biasing
 
 The block needs only the 10 uA reference at ``ibias``. The bias cell copies
 it into the tail, switch, cascode, source and class-AB bias lines. The
-cascode gates sit 0.19 V (P side) and 0.15 V (N side) beyond a replica's
+cascode gates sit 0.16 V (P side) and 0.15 V (N side) beyond a replica's
 gate voltage, set by poly resistors, to keep the summing sources and
 mirror just saturated.
 
@@ -495,12 +510,12 @@ device generators and wires it itself. The input pairs are common-centroid
 with dummies, the nfet pair in a p-well inside deep n-well. Each 1:3 mirror
 has its small device between two halves of the large one, and the summing
 sources and the summing mirror are interdigitated. C1 and C2 sit side by
-side, away from the input and bias lines. Fingers shorter than the
-generator's contact length (O2 and its replica at L = 0.25 um) keep every
-gate contact above the diffusion. The core is 111.5 x 110.5 um
-(12,321 um2). ``signoff run signoff/follower_core.toml`` checks its DRC,
-LVS and extraction, and its supply current (330 uA at ff_hot) and offset
-(0.35 mV at ff_hot) as a follower.
+side, away from the input and bias lines. Every gate contact is drawn above
+the diffusion, the short fingers of O2 and its replica (L = 0.26 um)
+included. The core is 111.6 x 115.0 um (12,837 um2). ``signoff run
+signoff/follower_core.toml`` checks its DRC, LVS and extraction, and its
+supply current (331 uA at ff_hot) and offset (0.24 mV at ff_hot) as a
+follower.
 
 .. figure:: layout.png
 

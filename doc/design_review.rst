@@ -30,7 +30,7 @@ sweeps. Where a row says "open", the case is listed in
        replica tail held just inside triode (``follower_bias``).
      - ``handover`` bench at every corner, rows ``handover_ring``,
        ``handover_hysteresis`` and ``handover_tail``. Met: ring gain at most
-       0.013 (ss_cold), no hysteresis, largest tail 45.5 uA (ff_hot).
+       0.011 (ss_cold), no hysteresis, largest tail 45.5 uA (ff_hot).
    * - R2
      - A loop bench with inputs about 0.2 V apart steps over the hand-overs,
        so a failing spread can pass.
@@ -51,13 +51,13 @@ sweeps. Where a row says "open", the case is listed in
      - Spread budgeted on the peak. The pairs are still to be sized for
        equal gm at 105 C.
      - ``loop`` bench prints where the largest and smallest GBW fall. On
-       the extracted core the spread is 1.269 at sf_hot (met, also by the
-       row ``gbw_spread_slow_pfet``) and 1.348 at fs_hot (open).
+       the extracted core the spread is 1.212 at sf_hot (also held by the
+       row ``gbw_spread_slow_pfet``) and 1.293 at fs_hot, both met.
    * - R4
      - R1 and R2 set to 1/(gm(O1) + gm(O2)) leave a right-half-plane zero
        near 90 MHz at ff_hot.
      - medium
-     - R1 and R2 are each above 1/gm of their own output device (4.8 kOhm
+     - R1 and R2 are each above 1/gm of their own output device (4.5 kOhm
        against about 2 kOhm).
      - ``output_zero`` bench (the output stage alone, both gates driven) at
        every corner, row ``output_zero``. Met: the real part keeps its sign
@@ -68,15 +68,15 @@ sweeps. Where a row says "open", the case is listed in
      - medium
      - C1 = C2 = 0.8 pF.
      - ``loop`` and ``supply`` benches. Met on the extracted core: 31.7 dB
-       at 500 kHz at sf_hot and 8.39 MHz at fs_hot, with C1 and C2 now at
-       about 1.03 pF.
+       at 500 kHz at sf_hot and 8.43 MHz at fs_hot, with C1 and C2 now at
+       about 1.04 pF.
    * - R6
      - At ss_cold the pairs take 1.34 V of a 1.52 V stack, and the nfet
        pair's body effect removes the overlap.
      - medium
      - Both pairs have their bodies on their common source. Tails are in
        weak inversion.
-     - ``handover`` bench, row ``handover_overlap``. Met at 85 mV at
+     - ``handover`` bench, row ``handover_overlap``. Met at 95 mV at
        ss_cold.
    * - R7
      - O1 at IC 6 with the floating P device in the vdd well needs 1.70 V
@@ -84,9 +84,9 @@ sweeps. Where a row says "open", the case is listed in
      - medium
      - The floating P devices and their replica have their bodies on their
        sources. O1 runs at low density.
-     - ``quiescent`` and ``follow`` at ss_cold met (25 uA of idle current,
-       0.52 mV). At the fast-pfet hot corners the idle current is 106 and
-       124 uA, and the follow row is met there too (2.02 mV at fs_hot).
+     - ``quiescent`` and ``follow`` at ss_cold met (24 uA of idle current,
+       0.53 mV). At the fast-pfet hot corners the idle current is 105 and
+       123 uA, and the follow row is met there too (3.43 mV at fs_hot).
    * - R8
      - A settling model with one slew rate and mid-rail loop figures is 16
        to 23% high.
@@ -98,13 +98,13 @@ sweeps. Where a row says "open", the case is listed in
      - ``model`` bench at all five corners, row ``model_settling``, and
        the unit test of a hand-computed ramp with two slew rates
        (``tests/test_model.py``). Met in ``signoff run
-       signoff/follower.toml`` on the extracted core: 1.7% at tt, 1.1% at
-       ss_cold, 0.4% at ff_hot, 0.2% at sf_hot and 3.4% at fs_hot, once
+       signoff/follower.toml`` on the extracted core: 0.4% at tt, 4.8% at
+       ss_cold, 0.7% at ff_hot, 1.8% at sf_hot and 2.9% at fs_hot, once
        the fit drops pole and zero pairs above its band that cancel (one at
        36 MHz had put ff_hot at 64%). On the
        same block results a model with one slew rate and the mid-rail pole
-       pair is 16% high at tt, 5% at ss_cold, 12% at ff_hot, 18% at sf_hot
-       and 8% at fs_hot (row "settling, one slew rate and mid-rail loop" of
+       pair is 20% high at tt, 14% at ss_cold, 13% at ff_hot, 24% at sf_hot
+       and 12% at fs_hot (row "settling, one slew rate and mid-rail loop" of
        ``make model-report``).
    * - R9
      - A planted 1:1 mirror moves the spread only to about 1.3.
@@ -117,16 +117,19 @@ sweeps. Where a row says "open", the case is listed in
        ``gbw_spread_typical``, because the locked row fails at the hot
        corners without it, where signoff cannot count a catch. In ``signoff
        run signoff/follower.toml`` on the extracted core the spread with the
-       fault is 1.72 at tt, against 1.241 without it. Caught.
+       fault is 1.63 at tt, against 1.263 without it. Caught.
    * - R10
      - The 10 kOhm source adds about 41 uV rms to the output noise.
      - low
      - The noise bench makes the source resistor noiseless and runs once
        more with it noisy.
-     - ``noise`` bench, row ``noise_source`` at tt. Open: 38.5 uV against
-       40.7 uV in theory on the extracted core, because the centred
-       follower's closed loop is 1.4 dB down at 10 MHz
-       (``follower:spec:noise_source`` in the pending list).
+     - ``noise`` bench, row ``noise_source`` at tt. Open: 38.8 uV against
+       40.7 uV in theory on the extracted core, because the follower's
+       closed loop is 1.4 dB down at 10 MHz (``follower:spec:noise_source``
+       in the pending list). The bench also prints ``source_loop_uv``, the
+       resistor's 4kTR through the closed loop of the same run, which
+       reads 38.8 uV as well, with known-answer tests on a single-pole
+       stand-in (``tests/test_noise.py``).
    * - S1
      - No row looked for the tail ring latching during power-up at ss_cold,
        since the start-up bench judged only the output.
@@ -145,9 +148,8 @@ sweeps. Where a row says "open", the case is listed in
        gain at mid-rail to 76.9 dB, but the GBW at the top of the range fell
        below 8 MHz, so no attempt was kept.
      - ``loop`` bench prints ``gain_min_db`` (stretch row ``gain_min``);
-       ``make op-table``. Open: 36.1 dB at the 0.1 V end at fs_hot on the
-       extracted core (``loop_gain_min`` and ``follower:spec:gbw_spread`` in
-       the pending list).
+       ``make op-table``. Open: 34.8 dB at the 0.1 V end at fs_hot on the
+       extracted core (``loop_gain_min`` in the pending list).
    * - L2
      - At a 0.1 V input at fs_hot the loop gain is 22 dB, the GBW 8.3 MHz
        and the follow error 6.9 mV.
@@ -155,9 +157,9 @@ sweeps. Where a row says "open", the case is listed in
      - Fold nodes from replicas, class-AB idle current within a factor of
        two. Tried in attempts 4 and 6, not kept.
      - ``follow`` and ``loop`` at fs_hot and ff_hot, and ``make crossings``
-       at ff with 1.62 V and 105 C. Met on the extracted core: 2.02 mV at
-       fs_hot and 1.21 mV at ff_hot. The crossing gives
-       1.81 mV (``runs/crossings.txt``).
+       at ff with 1.62 V and 105 C. Met on the extracted core: 3.43 mV at
+       fs_hot and 1.31 mV at ff_hot. The crossing gives
+       1.80 mV (``runs/crossings.txt``).
    * - L3
      - The gain margin at ff_hot is 10.2 dB against a limit of 10, and
        extraction adds capacitance at gp, gn and out.
@@ -168,11 +170,12 @@ sweeps. Where a row says "open", the case is listed in
      - ``loop`` at every corner and at the crossings. The first drawn core
        gave 9.91 dB at ff_hot extracted. With the summing sources at 100/2
        and C1 and C2 at 19.7 um (extraction attempt 4 of the design
-       failures document) the row was met at 10.17 dB at ff_hot. The
-       centred core gives 11.27 dB at ss_cold and 12.01 dB at ff_hot
-       extracted (11.78 dB worst on the schematic). The crossing at ss,
-       -40 C with res and cap low: 59.8 degrees and
-       10.42 dB extracted, met (``runs/crossings.txt``).
+       failures document) the row was met at 10.17 dB at ff_hot. The core
+       sized by the local search gives 11.40 dB at ss_cold and 12.89 dB at
+       ff_hot extracted (12.45 dB worst on the schematic). The crossing at
+       ss, -40 C with res and cap low gives 52.7 degrees and 9.48 dB
+       extracted, against 59.8 degrees and 10.42 dB on the centred core,
+       and is listed (``crossing_ss_cold_rc_low``, ``runs/crossings.txt``).
    * - L4
      - The spread at tt is 1.27, with the plateaus above the both-pairs
        middle and the tails in triode at the range ends.
@@ -180,9 +183,9 @@ sweeps. Where a row says "open", the case is listed in
      - Budget the spread from the plateaus, the hand-over peak and the
        range-end loss. The 1:3 ratio stays.
      - ``loop`` prints where the largest and smallest GBW fall
-       (``gbw_max_at_mv``, ``gbw_min_at_mv``). On the centred extracted
-       core the largest at tt is at the N-side hand-over (1.28 V) and the
-       smallest near mid-rail (0.78 V).
+       (``gbw_max_at_mv``, ``gbw_min_at_mv``). On the extracted core the
+       largest at tt is at the N-side hand-over (1.32 V) and the smallest
+       near mid-rail (0.76 V).
    * - L5
      - The start-up row reads 0 us, because the output follows a 10 us
        supply ramp.
@@ -192,8 +195,8 @@ sweeps. Where a row says "open", the case is listed in
      - ``startup`` at every corner (row ``startup``); ``tails`` at every
        corner in ``signoff/follower_schematic.toml`` (row
        ``startup_tails``). On the extracted core the row reads at most
-       13 ns after the 1 us ramp ends. The bench also prints the time from
-       the start of the ramp: 1.00 us at tt and 0.89 us at ss_cold.
+       17 ns after the 1 us ramp ends. The bench also prints the time from
+       the start of the ramp: 1.00 us at tt and 0.86 us at ss_cold.
    * - L6
      - The handover, start-up tail and output-zero benches probe devices by
        instance name, which extraction renumbers.
@@ -208,9 +211,9 @@ sweeps. Where a row says "open", the case is listed in
      - low
      - The row's about-text states that it is counted on the 5 mV grid and
        can read up to 5 mV off the true span.
-     - ``handover`` at ss_cold, row ``handover_overlap``: 85 mV on the
-       centred leaves. The crossing at
-       ss, -40 C with res and cap low reads 85 mV as well.
+     - ``handover`` at ss_cold, row ``handover_overlap``: 95 mV on the
+       leaves. The crossing at ss, -40 C with res and cap low reads 95 mV
+       as well.
    * - V1
      - The measured P summing source and cascode need 0.38 to 0.41 V at
        ff_hot and fs_hot, above the plan's floor.
@@ -221,9 +224,10 @@ sweeps. Where a row says "open", the case is listed in
        figures within 2% of the first circuit. Not kept, so RCP and RCN
        still set the fold nodes.
      - Operating-point table at 105 C (``make op-table``): with the
-       summing sources at 200/2 um the P summing source and cascode are at
-       -6 and -138 mV of saturation margin at mid-rail at fs_hot. Open, as a
-       margin item of the spread row.
+       summing sources at 194/2 um the P summing source and cascode are at
+       -25 and -122 mV of saturation margin at mid-rail at fs_hot. They stay
+       a margin item, now of the loop gain and the DC accuracy at fs_hot
+       (stretch row ``gain_min``), since the spread row is met.
    * - V2
      - An O1 dense enough for 0.35 V at fs_hot cannot saturate 0.1 V from
        the rail, and R1's zero moves to the right half-plane.
@@ -232,8 +236,8 @@ sweeps. Where a row says "open", the case is listed in
        O1 at 100/1 and 160/1 was tried (attempts 4 and 5). At 54 uA it
        needs about 0.14 V to saturate, and its current rises at the top of
        the range, so the GBW there fell to 6.7 to 7.0 MHz at fs_hot.
-     - ``loop``, ``output_zero`` and ``follow`` at every corner. Open, with
-       the spread row.
+     - ``loop``, ``output_zero`` and ``follow`` at every corner. O1 stays at
+       L = 0.5 um, and the spread row is met without the longer O1.
    * - V3
      - A longer O1 lowers the second pole to 60 to 75 MHz at ff_hot.
      - high
@@ -241,8 +245,8 @@ sweeps. Where a row says "open", the case is listed in
        L = 1 um and 0.8 pF capacitors the phase margin at ff_hot was 42
        degrees (attempt 7), and with 1.15 pF it was 58.8 degrees.
      - ``loop`` at ff_hot at both range ends, schematic and extracted.
-       Not kept with O1, see V2. On the centred core the phase margin at
-       ff_hot is 75.6 degrees extracted and 76.6 on the schematic.
+       Not kept with O1, see V2. On the present core the phase margin at
+       ff_hot is 70.9 degrees extracted and 72.2 on the schematic.
    * - V4
      - The floating P device (8/0.35) and its replica run at very
        different Vds, so the idle current follows the P corner.
@@ -271,8 +275,8 @@ sweeps. Where a row says "open", the case is listed in
      - ``loop`` bench at every corner, with measurement tests of the new
        figures at known GBWs in both orders of the ends. On the centred
        extracted core the spread is that product at the binding end at
-       ff_hot, sf_hot and fs_hot (ff_hot 1.081 x 1.254 = 1.355 at the top,
-       fs_hot 1.082 x 1.246 = 1.348 at the low end). At tt and ss_cold the
+       ff_hot, sf_hot and fs_hot (ff_hot 1.053 x 1.223 = 1.288 at the top,
+       fs_hot 1.061 x 1.219 = 1.293 at the low end). At tt and ss_cold the
        smallest GBW lies near mid-rail. Done.
    * - W2
      - The low-end loss at ff_hot (1.44) was booked to the P pair's drain
@@ -284,8 +288,9 @@ sweeps. Where a row says "open", the case is listed in
      - ``make op-table`` at 0.1 V at every corner and ``loop`` at ff_hot
        and fs_hot. On the drawn core of that review O2 was 80 and 70 mV in
        triode there, with low-end losses of 1.44 and 1.53. With O2 at
-       L = 0.25 um it is 11 and 5 mV in triode and the losses are 1.19 and
-       1.25 on the extracted core. Open, with the spread row.
+       L = 0.26 um it is 9 and 2 mV in triode on the schematic, and the
+       losses are 1.17 and 1.22 on the extracted core. Met with the spread
+       row.
    * - W3
      - At fs_hot O1 needs \|Vgs\| of at least 0.3 V for the summing stack,
        which at L = 1 um leaves it at pinch-off with 0.1 V across it, so the
@@ -297,10 +302,13 @@ sweeps. Where a row says "open", the case is listed in
        balanced at 105 C or O1's current lowered near the top are the ways
        past it.
      - ``loop`` at fs_hot on the 20 mV grid and O1 at VDD-0.1 V in
-       ``make op-table``: top loss 1.27 on the centred extracted core, with
-       O1 71 mV in triode. Balancing the pairs (attempt 10, sweep pairs) and
-       a share leg that halved O1's current at the top (attempt 11) lost the
-       gain margin. Open.
+       ``make op-table``: top loss 1.24 at fs_hot on the extracted core, with
+       O1 59 mV in triode on the schematic. Balancing the pairs (attempt 10,
+       sweep pairs) and a share leg that halved O1's current at the top
+       (attempt 11) lost the gain margin. The local search lowered both
+       peaks over the plateaus (1.082 to 1.061 and 1.059 to 1.044 at
+       fs_hot, extracted) and both end losses (1.246 to 1.219 and 1.272 to
+       1.239), so the spread is met at 1.293.
    * - W4
      - Larger tails with 40 uA summing sources leave the floating pair about
        11 uA at the top, the translinear loop raises O1's current where it is
@@ -312,7 +320,7 @@ sweeps. Where a row says "open", the case is listed in
      - ``loop`` and ``make op-table`` at the top at fs_hot and sf_hot.
        Attempt 11 held the class-AB branch current at the top (O1 from 68 to
        37 uA at tt) without a tail increase, and was not kept. The tails are
-       unchanged, and the overlap at ss_cold is 85 mV (``handover``).
+       unchanged, and the overlap at ss_cold is 95 mV (``handover``).
    * - W5
      - Summing sources of 400/4 put four times the junction and overlap of
        100/2 on dn1 and dn2, which costs about 1 to 1.5 dB of gain margin at
@@ -322,9 +330,9 @@ sweeps. Where a row says "open", the case is listed in
        node capacitance is budgeted against the gain margin.
      - ``loop`` at ff_hot on a design copy with the extracted core's wire
        loads: sources at 200/2 and P cascodes at 120/0.5 each cost 0.4 to
-       0.7 dB, so neither was kept then. The centred core has the summing
-       sources at 200/2 um for offset (X rows below), with the gain margin
-       at ff_hot at 12.01 dB on its extracted core.
+       0.7 dB, so neither was kept then. The present core has the summing
+       sources at 194/2 um for offset (X rows below), with the gain margin
+       at ff_hot at 12.89 dB on its extracted core.
    * - X1
      - A steady idle current over the corners (floating devices and
        replicas at L = 1 um) lowers O1's idle \|Vgs\| at fs_hot to 150 mV,
@@ -336,8 +344,8 @@ sweeps. Where a row says "open", the case is listed in
        lower the idle current at fs_hot from 102 uA to 31 to 81 uA, and every
        such point raises the ramp error at fs_hot (5.8 to 45 mV against
        3.1). On the kept point (sweep idle) L = 0.5 and 0.75 um give 61 to
-       75 uA at fs_hot and take the GBW there below 8.2 MHz. The kept leaves
-       keep L = 0.35 um, with 106 uA at fs_hot in ``make op-table``.
+       75 uA at fs_hot and take the GBW there below 8.2 MHz. The leaves
+       keep L = 0.36 um, with 105 uA at fs_hot in ``make op-table``.
    * - X2
      - The floors of W3 implied 1.3 at fs_hot by sizing, but three sweeps
        reached 1.45 and 1.46 at ff_hot and fs_hot at best with every other
@@ -346,7 +354,10 @@ sweeps. Where a row says "open", the case is listed in
      - The third sweep's point is centred for the ramp error and the
        margins, and the front of spread against the other rows is recorded.
      - ``make sizing``, with the front in the design failures document
-       ("The spread at the fast-pfet hot corners on the full core"). Open.
+       ("The spread at the fast-pfet hot corners on the full core"). The
+       local search of ``make sizing-search`` then moved many sizes at once
+       and met the row at every corner ("Local search for the spread at
+       every corner").
    * - X3
      - Scaling the input gm with the Miller capacitors lowers the gain
        margin at the fixed 2 pF load and raises the spread.
@@ -354,12 +365,13 @@ sweeps. Where a row says "open", the case is listed in
      - Current is not used as a margin lever. The crossing's margin comes
        from C1, C2 and R1, R2.
      - ``make sizing`` sweeps centre, centre2, final and miller (C1 and C2
-       at 20.2 to 23.2 um, R1 and R2 at L = 14 to 20 um). The kept C1 and
-       C2 at 22.7 um with R1 and R2 at 20 um give the ss_cold crossing with
-       res and cap low 62.8 deg and 11.5 dB on the schematic, and
-       59.8 deg and 10.42 dB on the extracted core (``make crossings``). Wider
-       pairs, which raise the input gm, took that crossing's gain margin
-       below 10 dB (sweep pairs).
+       at 20.2 to 23.2 um, R1 and R2 at L = 14 to 20 um). C1 and C2 at
+       22.76 um with R1 and R2 at 18.77 um give the ss_cold crossing with
+       res and cap low 55.4 deg and 10.4 dB on the schematic, and 52.7 deg
+       and 9.48 dB on the extracted core (``make crossings``, listed). The
+       search that met the spread moved the crossing's margins into it
+       (search hot3). Wider pairs, which raise the input gm, took that
+       crossing's gain margin below 10 dB (sweep pairs).
    * - X4
      - Notes read fs as a fast nfet. In this kit fs is a slow nfet with a
        fast pfet, and the lvt pfet is faster there than at ff.
@@ -379,9 +391,10 @@ sweeps. Where a row says "open", the case is listed in
      - ``make sizing`` sweeps o2, o1, c1, c2, floor, pairs and mirror,
        recorded in the design failures document. Each hot corner reached 1.3
        on its own (fs_hot 1.24, ff_hot 1.298), never both together with the
-       other rows held. Row ``gbw_spread_slow_pfet`` in
-       ``signoff/follower.toml`` (1.235 and 1.269 extracted). The locked row
-       stays open at 1.355.
+       other rows held, until ``make sizing-search`` met the locked row at
+       every corner (1.293 at fs_hot extracted). Row
+       ``gbw_spread_slow_pfet`` in ``signoff/follower.toml`` (1.276 and
+       1.212 extracted).
    * - X10
      - The follow row was thought to need the P stack's room at the range
        ends, but the largest ramp error sits at the P-side hand-over near a
@@ -390,8 +403,8 @@ sweeps. Where a row says "open", the case is listed in
      - The follow row is judged by its own bench, not by the room above gp.
      - The ``follow`` bench prints the input level of its largest error
        (``error_at_mv``). On F1 it lay at the P-side hand-over (405 mV at
-       fs_hot). On the kept extracted core it lies at the 0.1 V end at
-       fs_hot (2.02 mV), near 1.39 V at ff_hot and at 406 mV at ss_cold.
+       fs_hot). On the extracted core it lies at the 0.1 V end at fs_hot
+       (3.43 mV), near 1.40 V at ff_hot and at 405 mV at ss_cold.
    * - X11
      - End losses measured against the plateaus were multiplied by the
        peak over each plateau, which counts the output stage twice.

@@ -863,3 +863,10 @@ now gives 52.7 deg and 9.48 dB against 59.8 deg and 10.42 dB on the kept
 point, so it stands in ``signoff/pending``. The crossing at ff_hot with
 res and cap high reads 1.400 against 1.414, and the one at low supply
 meets the spread (1.248 against 1.302).
+
+The move also costs DC accuracy at fs_hot, where the P summing source goes
+from 6 to 25 mV into triode at mid-rail on the schematic. In ``make
+model-report`` the systematic offset there rises from 0.93 to 2.28 mV and
+the gain error at 1.3 V from 2.98 to 4.97 mV, and the smallest loop gain
+at 1 kHz falls from 36.1 to 34.8 dB. The ramp error row reads 3.43 mV at
+fs_hot against 2.02 mV before, within its 5 mV.

@@ -3,8 +3,8 @@
 This IP is a rail-to-rail input and output unity-gain buffer in SKY130 for an
 industrial sensor-interface chip. It drives the 2 pF sampling capacitor of a
 SAR ADC from a slow sensor node, and its gain-bandwidth stays nearly constant
-from 0.1 V above ground to 0.1 V below VDD (a spread of at most 1.27 at the
-typical and slow-pfet corners and 1.36 at the fast-pfet hot corners).
+from 0.1 V above ground to 0.1 V below VDD (a spread of at most 1.293 over
+the five corners, against a limit of 1.3).
 Complementary lvt input pairs use constant-gm equalization by current
 switches and 1:3 mirrors, a complementary folded cascode sums their
 currents, and a floating class-AB control drives a class-AB output stage
@@ -33,64 +33,68 @@ the spread at each range end.
 
 The spread is the largest over the smallest unity-gain frequency of the
 follower's loop gain, measured at inputs 20 mV apart from 0.1 V to
-VDD-0.1 V at each corner. It is met at tt, ss_cold and sf_hot and missed at
-ff_hot and fs_hot. Over 0.2 V to VDD-0.2 V it is at most 1.25 at every
-corner, so the last 100 mV at each rail cost up to 1.14 of it.
+VDD-0.1 V at each corner. It is met at every corner, with the least margin
+at fs_hot (1.293). Over 0.2 V to VDD-0.2 V it is at most 1.276, and at
+ff_hot and fs_hot the last 100 mV at each rail cost 1.07 of it.
 
 | Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
-| gain-bandwidth | at least 8 MHz | 8.39 MHz, fs_hot | 8.86 MHz, fs_hot | met |
-| phase margin | at least 55 deg | 75.3 deg, ss_cold | 76.6 deg, ff_hot | met |
-| gain-bandwidth spread | at most 1.3 | 1.355, ff_hot | 1.345, ff_hot | open (1.241 at tt, 1.235 at ss_cold, 1.269 at sf_hot) |
-| gain margin | at least 10 dB | 11.3 dB, ss_cold | 11.8 dB, fs_hot | met |
+| gain-bandwidth | at least 8 MHz | 8.43 MHz, fs_hot | 8.86 MHz, fs_hot | met |
+| phase margin | at least 55 deg | 68.1 deg, ss_cold | 71.1 deg, ss_cold | met |
+| gain-bandwidth spread | at most 1.3 | 1.293, fs_hot | 1.278, ss_cold | met |
+| gain margin | at least 10 dB | 11.4 dB, ss_cold | 12.5 dB, ss_cold | met |
 | supply rejection, 500 kHz | at least 20 dB | 31.7 dB, sf_hot | 32.3 dB, sf_hot | met |
-| offset sigma, 0.2 V / mid / VDD-0.2 V, 30 samples | at most 4 mV | 2.47 / 2.19 / 1.73 mV, tt | 2.72 / 2.22 / 1.65 mV, tt | met |
-| settling, 0.3 V to 1.3 V to 1 mV | at most 500 ns | 173 ns, fs_hot | 166 ns, fs_hot | met |
-| quiescent current | at most 500 uA | 244 uA, tt | 244 uA, tt | met |
-| following a ramp, typical | at most 5 mV | 0.59 mV, tt | 0.57 mV, tt | met |
-| following a ramp | at most 5 mV | 2.02 mV, fs_hot | 1.81 mV, fs_hot | met |
-| start-up after a 1 us supply ramp | at most 5 us | 0.013 us, fs_hot | 0.010 us, fs_hot | met |
-| supply rejection, 10 kHz (stretch) | at least 50 dB | 54.3 dB, fs_hot | 53.0 dB, fs_hot | met |
-| output noise, 1 kHz to 10 MHz (stretch) | at most 200 uV | 159 uV, tt | 159 uV, tt | met |
-| model settling time against the transistors' | at most 15% | 3.4%, fs_hot | 3.0%, fs_hot | met |
+| offset sigma, 0.2 V / mid / VDD-0.2 V, 30 samples | at most 4 mV | 2.43 / 1.89 / 1.59 mV, tt | 2.57 / 2.07 / 1.56 mV, tt | met |
+| settling, 0.3 V to 1.3 V to 1 mV | at most 500 ns | 169 ns, fs_hot | 162 ns, fs_hot | met |
+| quiescent current | at most 500 uA | 247 uA, tt | 247 uA, tt | met |
+| following a ramp, typical | at most 5 mV | 0.61 mV, tt | 0.59 mV, tt | met |
+| following a ramp | at most 5 mV | 3.43 mV, fs_hot | 3.20 mV, fs_hot | met |
+| start-up after a 1 us supply ramp | at most 5 us | 0.017 us, fs_hot | 0.014 us, fs_hot | met |
+| supply rejection, 10 kHz (stretch) | at least 50 dB | 52.1 dB, fs_hot | 50.9 dB, fs_hot | met |
+| output noise, 1 kHz to 10 MHz (stretch) | at most 200 uV | 161 uV, tt | 161 uV, tt | met |
+| model settling time against the transistors' | at most 15% | 4.8%, ss_cold | 5.4%, ss_cold | met |
 
 Rows of the project's own:
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| gain-bandwidth spread, typical corner | at most 1.3 | 1.241, tt | extracted | met |
-| gain-bandwidth spread, slow-pfet corners | at most 1.3 | 1.269, sf_hot (1.235 at ss_cold) | extracted | met |
-| smallest loop gain at 1 kHz (stretch) | at least 50 dB | 36.1 dB, fs_hot | extracted | missed |
-| source resistor noise against 4kTR | 39.9 to 41.5 uV | 38.5 uV, tt | extracted | open |
-| hand-over ring gain | at most 0.1 | 0.013, ss_cold | schematic | met |
+| gain-bandwidth spread, typical corner | at most 1.3 | 1.263, tt | extracted | met |
+| gain-bandwidth spread, slow-pfet corners | at most 1.3 | 1.276, ss_cold (1.212 at sf_hot) | extracted | met |
+| smallest loop gain at 1 kHz (stretch) | at least 50 dB | 34.8 dB, fs_hot | extracted | missed |
+| source resistor noise against 4kTR | 39.9 to 41.5 uV | 38.8 uV, tt | extracted | open |
+| hand-over ring gain | at most 0.1 | 0.011, ss_cold | schematic | met |
 | hand-over hysteresis | at most 1 mV | 0 mV | schematic | met |
-| hand-over overlap, 5 mV grid | at least 80 mV | 85 mV, ss_cold | schematic | met |
+| hand-over overlap, 5 mV grid | at least 80 mV | 95 mV, ss_cold | schematic | met |
 | largest tail current | at most 52.8 uA | 45.5 uA, ff_hot | schematic | met |
 | tail currents after a 10 us supply ramp | at most 5% | 0.002%, ff_hot | schematic | met |
-| output stage zero, real part ratio | at least 0 | 0.67, ss_cold | schematic | met |
-| core supply current | at most 500 uA | 330 uA, ff_hot | extracted | met |
-| core offset, mid-rail | at most 5 mV | 0.35 mV, ff_hot | extracted | met |
-| core area | at most 20,000 um2 | 12,321 um2 | layout | met |
+| output stage zero, real part ratio | at least 0 | 0.64, ss_cold | schematic | met |
+| core supply current | at most 500 uA | 331 uA, ff_hot | extracted | met |
+| core offset, mid-rail | at most 5 mV | 0.24 mV, ff_hot | extracted | met |
+| core area | at most 20,000 um2 | 12,837 um2 | layout | met |
 
 The start-up row counts from the end of the 1 us ramp, and the output is
-within 10 mV of the input at most 13 ns later. At tt it settles 1.00 us
+within 10 mV of the input at most 17 ns later. At tt it settles 1.00 us
 after the start of the ramp. Over 200 mismatch samples at tt the offset
-sigma is 2.64, 2.23 and 1.72 mV (`runs/offset_mc.txt`). The model row
+sigma is 2.71, 2.14 and 1.71 mV (`runs/offset_mc.txt`). The model row
 compares the error-budget model's settling time with the transistors' on the
 extracted core at every corner. Open rows are listed in `signoff/pending`.
-The spread row stays open after the sweeps that `doc/failures.rst` records
-(285 points of `make sizing`, kept in `runs/sizing.txt`), which also give
-the levers behind each end's loss at the fast-pfet hot corners. The source
-resistor's noise row reads low because the centred follower's closed loop is
-1.4 dB down at 10 MHz.
+The sizing comes from a local search over 16 to 20 sizes at once (`make
+sizing-search`), after 285 points of one- and two-size sweeps had left
+the spread at 1.35 at the fast-pfet hot corners. Every point is kept in
+`runs/sizing.txt`, and `doc/failures.rst` gives both. The search traded
+the margins of the ss_cold crossing with res and cap low (52.7 deg and
+9.5 dB extracted, listed in `signoff/pending`) and some DC accuracy at
+fs_hot (2.3 mV of systematic offset) for the spread. The source
+resistor's noise row reads low because the follower's closed loop is
+1.4 dB down at 10 MHz, which the bench's own 4kTR through that loop
+confirms within 0.02%.
 
 Two circuit faults are planted by `signoff run`, each a patch applied to a
 copy of the schematic and the layout script. The P switch's gate wired to
 tailp must fail the spread at the typical corner, a row of the project's
-own that the design meets (the locked spread row already fails at the hot
-corners, where a catch cannot be counted). It is caught with a spread of
-1.72 at tt. Miller capacitors drawn at twice their area must fail the GBW,
-and are caught at every corner (4.40 to 6.44 MHz).
+own. It is caught with a spread of 1.63 at tt, against 1.263 without it.
+Miller capacitors drawn at twice their area must fail the GBW, and are
+caught at every corner (4.41 to 6.35 MHz).
 
 The design has no logic, so no OpenROAD flow and no Icarus reset test
 apply to it.
@@ -118,6 +122,10 @@ These runs are outside CI:
   the leaves, runs the loop, follow and op_table benches on it (every row
   with `SIZING_FLAGS=--every-row`) and appends a line a point to
   `runs/sizing.txt`. `POINTS` names the points or sweeps to run.
+- `make sizing-search SEARCH=hot2` runs one local search of
+  `tools/sizing_search.toml`: rounds of seeded moves of several sizes at
+  once from a point of the sizing table, each point a `make sizing` point
+  in `runs/sizing.txt`.
 - `make op-table` writes `doc/operating_points.rst`, the current and
   saturation margin of every signal-path device at three inputs and five
   corners.
@@ -149,6 +157,6 @@ SIGNOFF OPEN means that everything that failed is listed in
 | `measure/` | settling and loop-gain measurement code used by the benches |
 | `model/` | the error-budget model, its bench and its report |
 | `signoff/` | the sign-off configurations (`follower.toml` on the extracted core, `follower_schematic.toml` with the benches that probe devices, `follower_core.toml` with DRC, LVS, extraction and area), the locked rows and the pending list |
-| `tools/` | the sizing sweeps with their table, and the crossing-corner and offset Monte Carlo runs |
+| `tools/` | the sizing sweeps and local searches with their tables, and the crossing-corner and offset Monte Carlo runs |
 | `tests/` | tests of the measurement code, with their cases, and the planted faults |
 | `doc/` | datasheet, design review, design failures and plots |
