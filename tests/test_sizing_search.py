@@ -65,6 +65,11 @@ def test_table_refuses(tmp_path, change, message):
         read(tmp_path, text)
 
 
+def test_table_refuses_unknown_tables(tmp_path):
+    with pytest.raises(SearchError, match=r"unknown tables \['point'\]"):
+        read(tmp_path, TABLE + '[[point]]\nname = "leaves"\n')
+
+
 def test_table_refuses_search_without_targets(tmp_path):
     with pytest.raises(SearchError, match="has no target"):
         read(tmp_path, TABLE.split("target =")[0])

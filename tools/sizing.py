@@ -89,13 +89,19 @@ class Point:
 
 # Size table
 
-def read_table(path):
-    """Named points and sweeps of the table, expanded in order."""
+def load_table(path, names, error=None):
+    """A TOML table that may hold only the named arrays of tables."""
     with open(path, "rb") as file:
         table = tomllib.load(file)
-    unknown = set(table) - {"point", "sweep"}
+    unknown = set(table) - set(names)
     if unknown:
-        raise SizingError(f"{path}: unknown tables {sorted(unknown)}")
+        raise (error or SizingError)(f"{path}: unknown tables {sorted(unknown)}")
+    return table
+
+
+def read_table(path):
+    """Named points and sweeps of the table, expanded in order."""
+    table = load_table(path, {"point", "sweep"})
 
     points = {}
     for entry in table.get("point", []):

@@ -49,11 +49,7 @@ class Search:
 # Search table
 
 def read_searches(path):
-    with open(path, "rb") as file:
-        table = tomllib.load(file)
-    unknown = set(table) - {"search"}
-    if unknown:
-        raise SearchError(f"{path}: unknown tables {sorted(unknown)}")
+    table = sizing.load_table(path, {"search"}, SearchError)
     searches = {}
     for entry in table.get("search", []):
         name = entry.get("name")
