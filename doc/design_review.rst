@@ -41,8 +41,8 @@ sweeps. Where a row says "open", the case is listed in
        coarse points. ``make loop-fine`` reruns the loop bench at 5 mV steps
        outside CI and keeps the result in ``runs/loop_fine.txt``. On the
        drawn core of this revision it agreed with the 20 mV grid within
-       0.04% in GBW and spread at ss_cold (1.2350 and 1.2354) and ff_hot
-       (1.3553 and 1.3558).
+       0.07% in GBW and spread at ss_cold (1.2759 and 1.2768) and ff_hot
+       (1.2877 and 1.2880).
    * - R3
      - The gm peak inside a hand-over is about 1.22 times mid-rail, above the
        range ends, and a pair skew at sf_hot or fs_hot pushes the spread to
