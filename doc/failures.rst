@@ -841,6 +841,13 @@ crossing at ss_cold with res and cap low at 55 deg and 10.3 dB.
        after round 14
      - hot3.r3c5: crossing 58.4 deg and 10.95 dB, with the spread at
        1.296 at ss_cold and 1.289 at fs_hot
+   * - hot4
+     - 75
+     - from the drawn sizing, with the N cascodes and RCN added and the
+       crossing targets at 57.5 deg and 11 dB, seed 4; stopped after
+       round 12
+     - hot4.r8c1: crossing 56.9 deg and 11.34 dB, with the spread at
+       1.326 at ff_hot and 1.318 at fs_hot and the GBW at 8.49 MHz
 
 The first rounds of hot narrowed the floating N pair (16 to 12.7 um, later
 10.1 um) and widened the summing mirror (94 to 135, later 144 um). That
@@ -851,7 +858,8 @@ a wider O1 and a shorter RCP each lowered ff_hot or fs_hot by 0.006 to
 0.025 and cost the crossing 0.1 to 1.8 deg. In hot2 the N pair at L = 2.83 um brought ff_hot and
 fs_hot to 1.279 and raised tt and ss_cold to 1.257 and 1.279, so the four
 corners now stand within 0.002 of each other. hot3 shows the trade from the
-other side. No point held the crossing at 58 deg with the spread at 1.28.
+other side, and hot4 repeats it from the drawn sizing. No point held the
+crossing at 57.5 deg with the spread at 1.28.
 
 hot2.r8c4, with its finger widths on the 0.01 um grid, is the design. The
 layout script drew it at 111.6 x 115.0 um (12,837 um2) with no DRC error and
