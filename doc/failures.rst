@@ -844,8 +844,9 @@ crossing at ss_cold with res and cap low at 55 deg and 10.3 dB.
    * - hot4
      - 75
      - from the drawn sizing, with the N cascodes and RCN added and the
-       crossing targets at 57.5 deg and 11 dB, seed 4; stopped after
-       round 12
+       crossing targets at 57.5 deg and 11 dB, seed 4; stopped in round
+       13, whose first two points were cut off while their netlists were
+       written and are recorded as failed
      - hot4.r8c1: crossing 56.9 deg and 11.34 dB, with the spread at
        1.326 at ff_hot and 1.318 at fs_hot and the GBW at 8.49 MHz
 

@@ -415,6 +415,15 @@ def test_point_without_figures():
     assert sizing.summary(point) == "o2.1: FAILED, netlists of o2.1 failed: no leaf"
 
 
+def test_failure_of_many_lines_stays_on_the_point_line():
+    failure = "netlists of o2.1 failed: netlist: follower_bias written\n\nmake: *** Terminated"
+    point = sizing.Point("o2.1", {}, failures=[failure, "loop at tt printed no figure line"])
+    line = sizing.record_line(point, DIGEST)
+    assert "\n" not in line
+    assert line.endswith("failed{netlists of o2.1 failed: netlist: follower_bias written / make: *** Terminated; "
+                         "loop at tt printed no figure line}")
+
+
 def test_parse_figures_takes_the_sigma_of_a_mismatch_run():
     figures = sizing.parse_figures("low_mv=-7.3366..7.7321(sigma 3.21), mid_mv=-6.1..5.9(sigma 2.96)")
     assert figures == {"low_mv": 3.21, "mid_mv": 2.96}

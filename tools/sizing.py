@@ -344,7 +344,10 @@ def record_line(point, digest):
             values = " ".join(f"{name}={value:.4g}" for name, value in point.figures[corner].items())
             parts.append(f"{corner}{{{values}}}")
     if point.failures:
-        parts.append("failed{" + "; ".join(point.failures) + "}")
+        # Keep a point to one line, whatever a tool printed
+        reasons = [" / ".join(line.strip() for line in failure.splitlines() if line.strip())
+                   for failure in point.failures]
+        parts.append("failed{" + "; ".join(reasons) + "}")
     return " ".join(parts)
 
 
