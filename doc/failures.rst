@@ -502,9 +502,10 @@ the loop bench at the five corners and at ss_cold with res and cap low, the
 follow and op_table benches at every corner, and appends one line a point
 to ``runs/sizing.txt``, misses and failed runs included. Points can add
 the offset bench (``--offset-samples``) or the benches of every row
-(``--every-row``). The record holds 285 lines from 24 sweeps, all on the
-schematic. Each line names the leaves it was written over by a digest,
-which changed each time a point was written into the leaves.
+(``--every-row``). Before the local searches below, the record held 285
+lines from 24 sweeps, all on the schematic. Each line names the leaves it
+was written over by a digest, which changed each time a point was written
+into the leaves.
 
 .. list-table::
    :header-rows: 1
