@@ -59,6 +59,7 @@ class EndFigures:
     low_end_loss: float
     peak_over_high_plateau: float
     high_end_loss: float
+    plateau_ratio: float
 
 
 @dataclass
@@ -68,6 +69,7 @@ class MidFigures:
     high_end_loss_mid: float
     gbw_spread_inner: float
     gbw_inner_min_mhz: float
+    gain_mid_db: float
 
 
 def interpolate(values, i, fraction):
@@ -201,13 +203,15 @@ def end_figures(results, vdd):
         low_end_loss=low_plateau / low_end,
         peak_over_high_plateau=peak / high_plateau,
         high_end_loss=high_plateau / high_end,
+        plateau_ratio=high_plateau / low_plateau,
     )
 
 
 def mid_figures(results, vdd):
-    """GBW at mid-rail, each end's loss against it, and the spread between the plateau levels."""
+    """GBW and loop gain at mid-rail, each end's loss against it, and the spread between the plateau levels."""
     ugf = level_ugf(results)
     mid = gbw_mid_mhz(ugf, vdd)
+    gain_mid = mid_value({level: figures.low_gain_db for level, figures in results}, vdd, "loop gain")
     low_end = gbw_at_mhz(ugf, RANGE_MARGIN_MV, vdd)
     high_end = gbw_at_mhz(ugf, level_below_supply(vdd, RANGE_MARGIN_MV), vdd)
 
@@ -224,6 +228,7 @@ def mid_figures(results, vdd):
         high_end_loss_mid=mid / high_end,
         gbw_spread_inner=max(inner) / min(inner),
         gbw_inner_min_mhz=min(inner),
+        gain_mid_db=gain_mid,
     )
 
 
@@ -242,21 +247,26 @@ def gbw_at_mhz(ugf, level, vdd):
 
 def gbw_mid_mhz(ugf, vdd):
     """GBW at VDD/2, interpolated in input level between the grid levels around it."""
+    return mid_value(ugf, vdd, "GBW") / 1e6
+
+
+def mid_value(values, vdd, what):
+    """A figure at VDD/2, interpolated in input level between the grid levels around it."""
     mid = vdd * 1000 / 2
-    below = [level for level in ugf if level <= mid + WHOLE_MV_TOLERANCE]
-    above = [level for level in ugf if level >= mid - WHOLE_MV_TOLERANCE]
+    below = [level for level in values if level <= mid + WHOLE_MV_TOLERANCE]
+    above = [level for level in values if level >= mid - WHOLE_MV_TOLERANCE]
     if not below or not above or min(above) - max(below) > GRID_STEP_MV:
         raise LoopError(
             f"input grid has no levels at most {GRID_STEP_MV} mV apart around mid-rail {mid:.6g} mV, "
-            f"the GBW there is needed (VDD {vdd:g} V)"
+            f"the {what} there is needed (VDD {vdd:g} V)"
         )
     lower, upper = max(below), min(above)
 
     # Use the level itself where mid-rail is on the grid
     if lower == upper:
-        return ugf[lower] / 1e6
+        return values[lower]
     fraction = (mid - lower) / (upper - lower)
-    return (ugf[lower] + fraction * (ugf[upper] - ugf[lower])) / 1e6
+    return values[lower] + fraction * (values[upper] - values[lower])
 
 
 def level_below_supply(vdd, margin_mv):
@@ -370,6 +380,7 @@ def main(argv=None):
     print(f"low_end_loss = {plain(ends.low_end_loss)}")
     print(f"peak_over_high_plateau = {plain(ends.peak_over_high_plateau)}")
     print(f"high_end_loss = {plain(ends.high_end_loss)}")
+    print(f"plateau_ratio = {plain(ends.plateau_ratio)}")
 
     # GBW against mid-rail and between the plateaus, read but not judged
     print(f"gbw_mid_mhz = {plain(mids.gbw_mid_mhz)}")
@@ -377,6 +388,7 @@ def main(argv=None):
     print(f"high_end_loss_mid = {plain(mids.high_end_loss_mid)}")
     print(f"gbw_spread_inner = {plain(mids.gbw_spread_inner)}")
     print(f"gbw_inner_min_mhz = {plain(mids.gbw_inner_min_mhz)}")
+    print(f"gain_mid_db = {plain(mids.gain_mid_db)}")
     return 0
 
 

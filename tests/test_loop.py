@@ -31,8 +31,8 @@ FIGURE_NAMES = [
     "gbw_min_mhz", "gbw_spread", "pm_min_deg", "gain_margin_db", "gbw_max_at_mv", "gbw_min_at_mv",
     "gain_min_db", "gain_min_at_mv", "gbw_peak_mhz", "gbw_low_end_mhz", "gbw_low_plateau_mhz",
     "gbw_high_plateau_mhz", "gbw_high_end_mhz", "peak_over_low_plateau", "low_end_loss",
-    "peak_over_high_plateau", "high_end_loss", "gbw_mid_mhz", "low_end_loss_mid", "high_end_loss_mid",
-    "gbw_spread_inner", "gbw_inner_min_mhz",
+    "peak_over_high_plateau", "high_end_loss", "plateau_ratio", "gbw_mid_mhz", "low_end_loss_mid",
+    "high_end_loss_mid", "gbw_spread_inner", "gbw_inner_min_mhz", "gain_mid_db",
 ]
 
 
@@ -374,6 +374,7 @@ def check_ends(figures, ends_mhz, low_end_loss, high_end_loss):
     assert figures["low_end_loss"] == pytest.approx(low_end_loss, rel=0.005)
     assert figures["peak_over_high_plateau"] == pytest.approx(PEAK_MHZ / high_plateau, rel=0.005)
     assert figures["high_end_loss"] == pytest.approx(high_end_loss, rel=0.005)
+    assert figures["plateau_ratio"] == pytest.approx(high_plateau / low_plateau, rel=0.005)
 
 
 @pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
@@ -446,6 +447,38 @@ def test_mid_rail_gbw(vdd, levels, fixed_mhz, mid_mhz):
     check_grid(levels, vdd)
     figures = mid_figures(flat_results(levels, fixed_mhz), vdd)
     assert figures.gbw_mid_mhz == pytest.approx(mid_mhz)
+
+
+def gain_results(levels, gain_db):
+    """LoopFigures of 10 MHz GBW at every level, with the 1 kHz gain given by level."""
+    return [(level, LoopFigures(10e6, 60.0, 10.0, gain_db(level))) for level in levels]
+
+
+@pytest.mark.parametrize("vdd, levels, gain_db, mid_db", [
+    (1.8, grid(20), lambda level: 40.0 + 20.0 * (level == 900), 60.0),
+    (1.62, grid(20, 1520), lambda level: 30.0 + level / 40, 30.0 + 810 / 40),
+    (1.98, grid(20, 1880), lambda level: 90.0 - level / 20, 90.0 - 990 / 20),
+], ids=["on_grid", "between_rising", "between_falling"])
+def test_mid_rail_gain(vdd, levels, gain_db, mid_db):
+    figures = mid_figures(gain_results(levels, gain_db), vdd)
+    assert figures.gain_mid_db == pytest.approx(mid_db)
+
+    # Keep the smallest gain over the range apart from the one at mid-rail
+    smallest = min(gain_db(level) for level in levels)
+    assert grid_figures(gain_results(levels, gain_db)).gain_min_db == pytest.approx(smallest)
+    assert smallest < mid_db
+
+
+def test_mid_rail_gain_from_curves():
+    # A 1 kHz gain of 50 dB below 900 mV and 70 dB above it, read from whole curves
+    frequency = sweep()
+    levels = grid(20)
+    results = []
+    for level in levels:
+        a0 = 10 ** ((50.0 if level < 900 else 70.0) / 20)
+        results.append((level, loop_figures(frequency, poles_gain(frequency, a0, [TWO_PI * 10.0, TWO_PI * 200e6]))))
+    figures = mid_figures(results, 1.8)
+    assert figures.gain_mid_db == pytest.approx(70.0 - 20 * math.log10(math.hypot(1, 1e3 / 10.0)), abs=0.01)
 
 
 @pytest.mark.parametrize("vdd, missing, message", [
