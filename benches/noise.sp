@@ -56,8 +56,13 @@ alter rsrc noisy=1
 noise v(out) vsrc dec 20 1k 10meg
 set total_plot = $curplot
 
-* integrated noise in uV rms
+* 4kTR of the source through the closed loop of the same run
 setplot const
+let kt4r = 4*boltz*{$op_plot}.tkelvin*{$op_plot}.rsource
+let source_loop_uv = sqrt(kt4r*{$spectrum_plot}.loop_bandwidth)*1e6
+print source_loop_uv
+
+* integrated noise in uV rms, and the source's share against its 4kTR
 let own = {$own_plot}.onoise_total
 let total = {$total_plot}.onoise_total
 if own > 0
@@ -67,12 +72,9 @@ end
 if total > own
   let source_uv = sqrt(total^2 - own^2)*1e6
   print source_uv
+  let source_error_pct = 100*abs(source_uv/source_loop_uv - 1)
+  print source_error_pct
 end
-
-* 4kTR of the source through the closed loop of the same run
-let kt4r = 4*boltz*{$op_plot}.tkelvin*{$op_plot}.rsource
-let source_loop_uv = sqrt(kt4r*{$spectrum_plot}.loop_bandwidth)*1e6
-print source_loop_uv
 .endc
 
 .end
