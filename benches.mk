@@ -2,7 +2,7 @@
 
 SIGNOFF_JOBS ?= 3
 
-.PHONY: op-table crossings offset-mc model-report sizing sizing-search
+.PHONY: op-table crossings offset-mc model-report pvt sizing sizing-search
 
 # Operating-point table of the signal path at every corner, on the schematic
 op-table: all
@@ -13,6 +13,11 @@ op-table: all
 # Every bench of both configurations once at three crossing corners
 crossings: all
 	@$(PYTHON) -m tools.crossings -j $(SIGNOFF_JOBS) --signoff $(SIGNOFF)
+
+# Loop bench over the PVT grid on the schematic and the extracted core
+PVT_JOBS ?= 6
+pvt: all
+	@$(PYTHON) -m tools.pvt -j $(PVT_JOBS) --signoff $(SIGNOFF)
 
 # Offset over 200 fixed-seed mismatch samples at tt
 offset-mc: all
