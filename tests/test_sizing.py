@@ -226,10 +226,14 @@ bench = arguments[2]
 out = Path(arguments[arguments.index("--out") + 1])
 with Path(__file__).with_suffix(".calls").open("a") as calls:
     calls.write(" ".join(arguments) + "\\n")
+samples = int(arguments[arguments.index("--samples") + 1])
 for corner in arguments[arguments.index("--corner") + 1].split(","):
     text = spec["lines"].get(bench, {}).get(corner)
     if text is not None:
         print(f"{bench} {corner}: {text}")
+    text = spec["lines"].get(bench, {}).get(f"{corner} mismatch")
+    if samples and text is not None:
+        print(f"{bench} {corner} mismatch: {text}")
     log = spec["logs"].get(f"{bench}/{corner}")
     if log is not None:
         (out / "spec" / bench / corner).mkdir(parents=True, exist_ok=True)
@@ -330,19 +334,19 @@ def every_corner():
     """Figure lines of the three benches of a point at each of their corners."""
     return {
         "loop": {corner: f"gbw_min_mhz={10 + i}, gbw_spread=1.25, gbw_peak_mhz=17.9"
-                 for i, corner in enumerate(sizing.CORNERS + [sizing.CROSSING["name"]])},
+                 for i, corner in enumerate(sizing.CORNERS + [sizing.CROSSING["name"]] + sizing.COLD)},
         "follow": {corner: f"error_max=0.0031435, error_mv={1 + i}, error_at_mv=101.16"
                    for i, corner in enumerate(sizing.CORNERS)},
         "op_table": {corner: "mn1_low_id_ua=1.8e-05, mo1_mid_id_ua=39.93" for corner in sizing.CORNERS},
     }
 
 
-def run_point(tmp_path, monkeypatch, lines):
+def run_point(tmp_path, monkeypatch, lines, mismatch_samples=0):
     monkeypatch.chdir(tmp_path)
     root = tmp_path / "point"
     root.mkdir()
     monkeypatch.setattr(sizing, "prepare", lambda point: root)
-    point = sizing.Point("o2.1", {"MO2 MO2_REP": [40, 0.15, 8]})
+    point = sizing.Point("o2.1", {"MO2 MO2_REP": [40, 0.15, 8]}, mismatch_samples=mismatch_samples)
     return sizing.run_point(point, 6, fake_signoff(tmp_path, lines)), root
 
 
@@ -424,9 +428,60 @@ def test_failure_of_many_lines_stays_on_the_point_line():
                          "loop at tt printed no figure line}")
 
 
-def test_parse_figures_takes_the_sigma_of_a_mismatch_run():
+def test_parse_figures_takes_the_sigma_and_range_of_a_mismatch_run():
     figures = sizing.parse_figures("low_mv=-7.3366..7.7321(sigma 3.21), mid_mv=-6.1..5.9(sigma 2.96)")
-    assert figures == {"low_mv": 3.21, "mid_mv": 2.96}
+    assert figures == {"low_mv": 3.21, "low_mv_low": -7.3366, "low_mv_high": 7.7321,
+                       "mid_mv": 2.96, "mid_mv_low": -6.1, "mid_mv_high": 5.9}
+    assert sizing.kept("offset", figures) == {"offset_lo": 3.21, "offset_mid": 2.96}
+
+
+# Loop under mismatch and over the PVT grid
+
+MISMATCH_LINE = ("gbw_min_mhz=8.2991..8.6634(sigma 0.187), gbw_spread=1.2883..1.4217(sigma 0.0738), "
+                 "gain_min_at_mv=100")
+
+
+def test_point_keeps_the_worst_mismatch_sample(tmp_path, monkeypatch):
+    lines = every_corner()
+    lines["loop"]["fs_hot mismatch"] = MISMATCH_LINE
+    point, root = run_point(tmp_path, monkeypatch, lines, mismatch_samples=10)
+    assert point.failures == []
+    assert point.figures["fs_hot"]["spread_mc"] == 1.4217
+    assert point.figures["fs_hot"]["gbw_mc"] == 8.2991
+    assert point.figures["fs_hot"]["spread_sigma"] == 0.0738
+
+    # Keep the nominal figures beside the samples' worst
+    assert point.figures["fs_hot"]["gbw"] == 14.0
+    assert "--samples 10" in calls(root.parent / "fake_signoff")[-1]
+    assert calls(root.parent / "fake_signoff")[-1].startswith("sim signoff/sizing_follower.toml loop --corner fs_hot ")
+    assert (root / "loop_mismatch.log").exists()
+    assert "mismatch spread 1.422 gbw 8.299" in sizing.summary(point)
+
+
+@pytest.mark.parametrize("text", [None, "gbw_min_mhz=8.2991, gbw_spread=1.2883"], ids=["missing", "single"])
+def test_mismatch_run_without_a_range_fails(tmp_path, monkeypatch, text):
+    lines = every_corner()
+    if text is not None:
+        lines["loop"]["fs_hot mismatch"] = text
+    point, _ = run_point(tmp_path, monkeypatch, lines, mismatch_samples=10)
+    assert point.failures == ["loop_mismatch at fs_hot: the mismatch run gives no range of 'gbw_spread_high'"]
+    assert "spread_mc" not in point.figures["fs_hot"]
+
+
+def test_loop_runs_at_the_cold_grid_points():
+    point = sizing.Point("o2.1", {})
+    assert point.loop_corners == ["fs_m40_1v62", "ff_m40_1v98"]
+    assert set(sizing.COLD) <= set(sizing.grid_names())
+    assert sizing.record_corners()[:8] == sizing.CORNERS + ["ss_cold_rc_low"] + sizing.COLD
+    assert len(sizing.record_corners()) == len(set(sizing.record_corners())) == 6 + 30
+
+
+def test_record_line_keeps_grid_points_after_the_corners():
+    point = sizing.Point("o2.1", {}, figures={"fs_105_1v62": {"spread": 1.3}, "tt": {"spread": 1.2},
+                                              "fs_m40_1v62": {"spread": 1.44}})
+    assert sizing.record_line(point, DIGEST) == (
+        f"o2.1 leaves={DIGEST} sizes{{}} tt{{spread=1.2}} fs_m40_1v62{{spread=1.44}} fs_105_1v62{{spread=1.3}}")
+    assert sizing.summary(point) == "o2.1: spread 1.2 tt, grid spread 1.44 fs_m40_1v62"
 
 
 def test_every_point_of_the_table_writes_into_the_leaves(tmp_path):

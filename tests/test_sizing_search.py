@@ -44,6 +44,7 @@ def read(tmp_path, text):
 def test_table_gives_knobs_and_targets(tmp_path):
     found = read(tmp_path, TABLE)["hot"]
     assert found.knobs == [Knob("MO1 MO1_REP", "W", 0.5, 2.0)]
+    assert found.targets[0] == {"figure": "spread", "max": 1.3, "corners": sizing.CORNERS}
     assert found.targets[1] == {"figure": "pm", "min": 55, "corners": ["ss_cold_rc_low"]}
     assert (found.rounds, found.children, found.moves, found.seed) == (3, 4, 3, 1)
 
@@ -97,6 +98,54 @@ def test_knobs_on_one_instance_compound():
     base = {"MSRC_REF": [46.5, 2, 5], "MSRC1": [200, 2, 20]}
     sizes = sizing_search.sizes_of(search(knobs=knobs), base, [2.0, 0.5])
     assert sizes == {"MSRC_REF": [46.5, 2, 5], "MSRC1": [100, 2, 20]}
+
+
+# Grid and mismatch targets
+
+GRID_TARGETS = """
+target = [
+  { figure = "spread", max = 1.23, corners = ["grid"] },
+  { figure = "spread", max = 1.3, corners = ["fs_m40_1v62", "tt_105_1v98"] },
+  { figure = "spread_mc", max = 1.3, corners = ["fs_hot"], samples = 10 },
+]
+"""
+
+
+def test_grid_and_mismatch_targets(tmp_path):
+    text = TABLE.replace(TABLE[TABLE.index("target = "):], GRID_TARGETS)
+    found = read(tmp_path, text)["hot"]
+    assert found.targets[0]["corners"] == sizing.grid_names()
+    assert len(found.targets[0]["corners"]) == 30
+    assert sizing_search.loop_corners(found) == sizing.COLD + [
+        name for name in sizing.grid_names() if name not in sizing.COLD]
+    assert sizing_search.mismatch_samples(found) == 10
+
+
+def test_plain_targets_run_the_cold_points_and_no_samples(tmp_path):
+    found = read(tmp_path, TABLE)["hot"]
+    assert sizing_search.loop_corners(found) == sizing.COLD
+    assert sizing_search.mismatch_samples(found) == 0
+
+
+@pytest.mark.parametrize("target, message", [
+    ('{ figure = "spread", max = 1.3, corners = ["fs_cold"] }', r"unknown corners \['fs_cold'\]"),
+    ('{ figure = "spread_mc", max = 1.3, corners = ["tt"], samples = 10 }', "run at fs_hot alone"),
+    ('{ figure = "spread_mc", max = 1.3, samples = 10 }', "run at fs_hot alone"),
+])
+def test_grid_and_mismatch_targets_refuse(tmp_path, target, message):
+    text = TABLE.replace(TABLE[TABLE.index("target = "):], f"target = [{target}]\n")
+    with pytest.raises(SearchError, match=message):
+        read(tmp_path, text)
+
+
+def test_cost_reads_the_worst_mismatch_sample():
+    targets = [{"figure": "spread_mc", "max": 1.3, "corners": ["fs_hot"], "samples": 10},
+               {"figure": "gbw_mc", "min": 8, "corners": ["fs_hot"], "samples": 10}]
+    figures = corners()
+    figures["fs_hot"].update(spread_mc=1.43, gbw_mc=8.4)
+    assert sizing_search.cost(search(targets=targets), figures, []) == pytest.approx(0.1)
+    figures["fs_hot"].update(spread_mc=1.17, gbw_mc=7.2)
+    assert sizing_search.cost(search(targets=targets), figures, []) == pytest.approx(0.1)
 
 
 # Cost

@@ -14,6 +14,8 @@ from pathlib import Path
 
 from doc.op_table import TableError, read_figures
 from tools.crossings import corner_table
+from tools.pvt import grid as pvt_grid
+from tools.pvt import grid_names
 
 TABLE = Path("tools/sizing.toml")
 WORK = Path("build/sizing")
@@ -25,6 +27,13 @@ COPIED = ["spice", "benches", "measure", "model", "signoff", "layout", "Makefile
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 CROSSING = {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"}
+
+# Points of the PVT grid where the loop runs at every sizing point: the
+# fast-pfet corners at -40 C, which the spread row of the cold end holds
+COLD = ["fs_m40_1v62", "ff_m40_1v98"]
+
+# Corner of the loop's mismatch samples, whose worst sample is kept
+MISMATCH_CORNER = "fs_hot"
 
 # Benches of a point: configuration, corners and sample count. Loop,
 # follow and op_table run at every point, the others when it asks for
@@ -56,7 +65,7 @@ LABELS = {
         "peak_over_low_plateau": "peak_lo", "low_end_loss": "loss_lo",
         "peak_over_high_plateau": "peak_hi", "high_end_loss": "loss_hi",
         "low_end_loss_mid": "loss_lo_mid", "high_end_loss_mid": "loss_hi_mid",
-        "gbw_spread_inner": "spread_inner",
+        "gbw_spread_inner": "spread_inner", "plateau_ratio": "plateau", "gain_mid_db": "gain_mid",
     },
     "follow": {"error_mv": "follow", "error_at_mv": "follow_at"},
     "offset": {"low_mv": "offset_lo", "mid_mv": "offset_mid", "high_mv": "offset_hi"},
@@ -65,11 +74,12 @@ LABELS = {
         "msrc2_mid_margin_mv": "src_m", "mcp2_mid_margin_mv": "casc_m", "mcp2_high_id_ua": "ab_hi",
     },
 }
-DROPPED = {"loop": "all others", "follow": {"error_max", "error_time", "error_in"}, "op_table": "all others"}
+DROPPED = {"loop": "all others", "follow": {"error_max", "error_time", "error_in"}, "op_table": "all others",
+           "offset": "all others"}
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 MORE = re.compile(r" and \d+ more$")
-SAMPLES = re.compile(r"[-+0-9.eE]+\.\.[-+0-9.eE]+\(sigma ([-+0-9.eE]+)\)")
+SAMPLES = re.compile(r"([-+0-9.eE]+)\.\.([-+0-9.eE]+)\(sigma ([-+0-9.eE]+)\)")
 SIZE_KEYS = {"transistor": ("W", "L", "nf"), "resistor": ("L",), "capacitor": ("W", "L")}
 
 
@@ -85,6 +95,8 @@ class Point:
     note: str = ""
     figures: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
+    loop_corners: list = field(default_factory=lambda: list(COLD))
+    mismatch_samples: int = 0
 
 
 # Size table
@@ -238,7 +250,9 @@ def prepare(point):
     write_leaves(LEAVES, root / LEAVES, point.sizes)
 
     for config in ("follower", "follower_schematic"):
-        extra = corner_table(CROSSING) if config == "follower" else ""
+        extra = ""
+        if config == "follower":
+            extra = "\n\n".join(corner_table(corner) for corner in [CROSSING] + pvt_grid())
         (root / "signoff" / f"sizing_{config}.toml").write_text(
             f'# Written by tools/sizing.py\ninclude = "signoff/{config}.toml"\n'
             f'name = "sizing_{config}"\n\n{extra}\n')
@@ -251,24 +265,29 @@ def prepare(point):
     return root
 
 
-def run_bench(root, bench, config, corners, samples, jobs, signoff):
+def run_bench(root, bench, config, corners, samples, jobs, signoff, label=None):
+    label = label or bench
+    parallel = min(jobs, len(corners) * (samples + 1))
     command = [signoff, "sim", f"signoff/sizing_{config}.toml", bench, "--corner", ",".join(corners),
-               "--samples", str(samples), "-j", str(min(jobs, len(corners))), "--out", f"runs_{bench}"]
+               "--samples", str(samples), "-j", str(parallel), "--out", f"runs_{label}"]
     if config == "follower":
         command.append("--schematic")
 
     # A missed row makes signoff exit 1, so each run is judged by its figure line
     result = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (root / f"{bench}.log").write_text(result.stdout + result.stderr)
+    (root / f"{label}.log").write_text(result.stdout + result.stderr)
     figures, errors = {}, {}
     for line in result.stdout.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench:
             corner = match.group(2)
             try:
-                # Read a line that signoff shortened from the corner's own log
+                # Read a line that signoff shortened from the corner's own log.
+                # A mismatch run's line gives ranges, which no log holds.
                 if MORE.search(match.group(4)):
-                    figures[corner] = log_figures(root / f"runs_{bench}" / "spec" / bench / corner / "run.log")
+                    if match.group(3):
+                        raise SizingError("the mismatch line is cut short")
+                    figures[corner] = log_figures(root / f"runs_{label}" / "spec" / bench / corner / "run.log")
                 else:
                     figures[corner] = parse_figures(match.group(4))
             except (SizingError, OSError) as error:
@@ -285,13 +304,18 @@ def log_figures(log):
 
 
 def parse_figures(text):
-    """Figures of one line, a mismatch run giving its range and sigma."""
+    """Figures of one line. A mismatch run gives each figure's sigma, and its range as NAME_low and NAME_high."""
     figures = {}
     for item in text.split(", "):
         name, _, value = item.partition("=")
         spread = SAMPLES.fullmatch(value)
         try:
-            figures[name] = float(spread.group(1) if spread else value)
+            if spread:
+                figures[name] = float(spread.group(3))
+                figures[f"{name}_low"] = float(spread.group(1))
+                figures[f"{name}_high"] = float(spread.group(2))
+            else:
+                figures[name] = float(value)
         except ValueError:
             raise SizingError(f"unreadable figure '{item}'") from None
     return figures
@@ -309,6 +333,15 @@ def kept(bench, figures):
     return out
 
 
+def mismatch_kept(figures):
+    """The worst sample's spread and GBW of a loop mismatch run, and the spread's sigma."""
+    try:
+        return {"spread_mc": figures["gbw_spread_high"], "gbw_mc": figures["gbw_min_mhz_low"],
+                "spread_sigma": figures["gbw_spread"]}
+    except KeyError as error:
+        raise SizingError(f"the mismatch run gives no range of {error}") from None
+
+
 def run_point(point, jobs, signoff, offset_samples=0):
     print(f"sizing: {point.name} {size_text(point.sizes)}", flush=True)
     try:
@@ -318,28 +351,45 @@ def run_point(point, jobs, signoff, offset_samples=0):
         return point
 
     benches = dict(BENCHES)
+    config, corners, samples = benches["loop"]
+    benches["loop"] = (config, corners + [name for name in point.loop_corners if name not in corners], samples)
     if point.every_row:
         benches.update(EVERY_ROW)
     if offset_samples:
         benches["offset"] = ("follower", ["tt"], offset_samples)
-    for bench, (config, corners, samples) in benches.items():
-        figures, errors = run_bench(root, bench, config, corners, samples, jobs, signoff)
+
+    # Loop mismatch runs in a folder of its own, because its nominal run repeats
+    runs = [(bench, bench, *setting) for bench, setting in benches.items()]
+    if point.mismatch_samples:
+        runs.append(("loop", "loop_mismatch", "follower", [MISMATCH_CORNER], point.mismatch_samples))
+    for bench, label, config, corners, samples in runs:
+        figures, errors = run_bench(root, bench, config, corners, samples, jobs, signoff, label)
         for corner in corners:
             if corner in errors:
-                point.failures.append(f"{bench} at {corner}: {errors[corner]}")
+                point.failures.append(f"{label} at {corner}: {errors[corner]}")
                 continue
             if corner not in figures:
-                point.failures.append(f"{bench} at {corner} printed no figure line (see {root / (bench + '.log')})")
+                point.failures.append(f"{label} at {corner} printed no figure line (see {root / (label + '.log')})")
                 continue
-            point.figures.setdefault(corner, {}).update(kept(bench, figures[corner]))
+            try:
+                values = mismatch_kept(figures[corner]) if label == "loop_mismatch" else kept(bench, figures[corner])
+            except SizingError as error:
+                point.failures.append(f"{label} at {corner}: {error}")
+                continue
+            point.figures.setdefault(corner, {}).update(values)
     return point
 
 
 # Record
 
+def record_corners():
+    """Corners in the order of a record line."""
+    return CORNERS + [CROSSING["name"]] + COLD + [name for name in grid_names() if name not in COLD]
+
+
 def record_line(point, digest):
     parts = [point.name, f"leaves={digest}", f"sizes{{{size_text(point.sizes)}}}"]
-    for corner in CORNERS + [CROSSING["name"]]:
+    for corner in record_corners():
         if corner in point.figures:
             values = " ".join(f"{name}={value:.4g}" for name, value in point.figures[corner].items())
             parts.append(f"{corner}{{{values}}}")
@@ -364,6 +414,14 @@ def summary(point):
     crossing = point.figures.get(CROSSING["name"], {})
     if "pm" in crossing:
         worst.append(f"rc_low pm {crossing['pm']:.3g} gm {crossing['gm']:.3g}")
+    grid = [(figures["spread"], corner) for corner, figures in point.figures.items()
+            if corner in grid_names() and "spread" in figures]
+    if grid:
+        value, corner = max(grid)
+        worst.append(f"grid spread {value:.4g} {corner}")
+    mismatch = point.figures.get(MISMATCH_CORNER, {})
+    if "spread_mc" in mismatch:
+        worst.append(f"mismatch spread {mismatch['spread_mc']:.4g} gbw {mismatch['gbw_mc']:.4g}")
     failed = f", {len(point.failures)} runs failed" if point.failures else ""
     return f"{point.name}: " + ", ".join(worst) + failed
 
@@ -377,6 +435,9 @@ def main(argv=None):
     parser.add_argument("--every-row", action="store_true", help="run the benches of every row at each point")
     parser.add_argument("--offset-samples", type=int, default=0,
                         help="add the offset bench at tt with this many mismatch samples")
+    parser.add_argument("--grid", action="store_true", help="run the loop at every point of the PVT grid")
+    parser.add_argument("--mismatch-samples", type=int, default=0,
+                        help=f"add the loop at {MISMATCH_CORNER} with this many mismatch samples")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
     arguments = parser.parse_args(argv)
 
@@ -389,6 +450,9 @@ def main(argv=None):
               if not arguments.names or name in arguments.names or name.split(".")[0] in arguments.names]
     for point in chosen:
         point.every_row = point.every_row or arguments.every_row
+        point.mismatch_samples = arguments.mismatch_samples
+        if arguments.grid:
+            point.loop_corners = grid_names()
     if not chosen:
         print(f"sizing: error: no point matches {' '.join(arguments.names)}", file=sys.stderr)
         return 1
@@ -400,10 +464,13 @@ def main(argv=None):
             "# make sizing: one line a point, written by tools/sizing.py from tools/sizing.toml\n"
             "# leaves: digest of the xschem leaves that the sizes were written into\n"
             "# sizes: instance=W/L/nf, resistor=L, capacitor=W/L, as written into a copy of the leaves\n"
-            "# loop (schematic, five corners and ss_cold_rc_low): gbw MHz, spread, pm deg, gm dB,\n"
+            "# loop (schematic, five corners, ss_cold_rc_low and PVT grid points): gbw MHz, spread, pm deg, gm dB,\n"
             "#   gain (smallest at 1 kHz) dB, min_at and max_at mV, peak_lo and peak_hi (peak over the\n"
             "#   plateau at 0.2 V and VDD-0.2 V), loss_lo and loss_hi (each plateau over its end),\n"
-            "#   loss_lo_mid and loss_hi_mid (mid-rail over each end), spread_inner (0.2 V to VDD-0.2 V)\n"
+            "#   loss_lo_mid and loss_hi_mid (mid-rail over each end), spread_inner (0.2 V to VDD-0.2 V),\n"
+            "#   plateau (GBW at VDD-0.2 V over GBW at 0.2 V), gain_mid (loop gain at 1 kHz at mid-rail) dB;\n"
+            "#   PVT grid points are named as in runs/pvt.txt (make pvt)\n"
+            "# loop mismatch at fs_hot: spread_mc and gbw_mc (worst sample), spread_sigma\n"
             "# follow: largest ramp error mV and the input level in mV where it falls\n"
             "# op_table: idle (O1 at mid-rail) uA, o1_hi_m and o2_lo_m (O1 at VDD-0.1 V, O2 at 0.1 V)\n"
             "#   and src_m and casc_m (P summing source and cascode at mid-rail) as |Vds| less Vds,sat mV,\n"

@@ -67,9 +67,10 @@ def read_searches(path):
             raise SearchError(f"search {name} has no knob")
         targets = entry.get("target", [])
         for target in targets:
-            if set(target) - {"figure", "min", "max", "corners"} or "figure" not in target \
+            if set(target) - {"figure", "min", "max", "corners", "samples"} or "figure" not in target \
                     or not ({"min", "max"} & set(target)):
                 raise SearchError(f"search {name}: target {target} needs a figure and a min or max")
+            target["corners"] = target_corners(name, target)
         if not targets:
             raise SearchError(f"search {name} has no target")
         searches[name] = Search(name, entry.get("base", "leaves"), entry.get("seed", 1), entry["rounds"],
@@ -77,6 +78,31 @@ def read_searches(path):
                                 targets, entry.get("note", ""), entry.get("shrink", 0.85),
                                 entry.get("step_min", 0.02))
     return searches
+
+
+def target_corners(name, target):
+    """Corners of a target, with "grid" standing for every point of the PVT grid."""
+    corners = []
+    for corner in target.get("corners", sizing.CORNERS):
+        corners += sizing.grid_names() if corner == "grid" else [corner]
+    known = sizing.CORNERS + [sizing.CROSSING["name"]] + sizing.grid_names()
+    unknown = [corner for corner in corners if corner not in known]
+    if unknown:
+        raise SearchError(f"search {name}: target {target['figure']} names unknown corners {unknown}")
+    if "samples" in target and corners != [sizing.MISMATCH_CORNER]:
+        raise SearchError(f"search {name}: mismatch samples run at {sizing.MISMATCH_CORNER} alone")
+    return corners
+
+
+def loop_corners(search):
+    """Grid points that the targets read, with the cold points that every sizing point runs."""
+    named = [corner for target in search.targets for corner in target.get("corners", [])
+             if corner in sizing.grid_names()]
+    return list(dict.fromkeys(sizing.COLD + named))
+
+
+def mismatch_samples(search):
+    return max((target.get("samples", 0) for target in search.targets), default=0)
 
 
 # Sizes from factors
@@ -192,7 +218,9 @@ def run_search(search, points, jobs, parallel, signoff):
 
     def evaluate(name, factors):
         sizes = point_sizes(start, base, sizes_of(search, base, factors))
-        point = sizing.run_point(sizing.Point(name, sizes), jobs, signoff)
+        point = sizing.Point(name, sizes, loop_corners=loop_corners(search),
+                             mismatch_samples=mismatch_samples(search))
+        point = sizing.run_point(point, jobs, signoff)
         with sizing.RECORD.open("a") as file:
             file.write(sizing.record_line(point, digest) + "\n")
         value = cost(search, point.figures, point.failures)
