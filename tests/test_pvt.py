@@ -35,10 +35,46 @@ def test_grid_point_settings(name, settings):
 def test_config_adds_the_grid_as_corners(tmp_path):
     target = pvt.write_config(tmp_path / "follower_pvt_schematic.toml")
     settings = tomllib.loads(target.read_text())
-    assert settings["include"] == "signoff/follower.toml"
+    assert settings["include"] == "signoff/follower.limits.toml"
     assert settings["name"] == "follower_pvt_schematic"
+    assert "loop" in [bench["name"] for bench in settings["bench"]]
+    assert "spec" not in settings and "fault" not in settings
     assert [corner["name"] for corner in settings["corner"]] == pvt.grid_names()
     assert settings["corner"][0] == pvt.grid()[0]
+
+
+CONFIG = """include = "signoff/follower.limits.toml"
+
+[library]
+cells = ["follower_amp"]
+
+# The loop bench
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
+
+[[spec]]
+name = "gbw_spread_cold"
+figure = "loop.gbw_spread"
+at = {temp = [-40]}
+
+# A fault
+[[fault]]
+patch = "tests/faults/switch_gate_tailp.patch"
+
+[[bench]]
+name = "follow"
+deck = "benches/follow.sp"
+"""
+
+
+def test_without_rows_keeps_the_benches():
+    text = pvt.without_rows(CONFIG)
+    settings = tomllib.loads(text)
+    assert settings["include"] == "signoff/follower.limits.toml"
+    assert [bench["name"] for bench in settings["bench"]] == ["loop", "follow"]
+    assert "spec" not in settings and "fault" not in settings
+    assert "at = " not in text and "patch" not in text
 
 
 def test_read_figures_from_lines_and_long_lines(tmp_path):
@@ -61,6 +97,8 @@ def test_read_figures_refuses_a_garbled_figure(tmp_path):
 
 def test_point_without_every_figure_is_missing(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "follower.toml").write_text(CONFIG)
     script = tmp_path / "fake_signoff"
     names = pvt.grid_names()
     lines = "\\n".join(f"loop {name}: {LINE}" for name in names[1:])

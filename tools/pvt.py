@@ -58,10 +58,27 @@ def corners_text(points):
     return "\n".join(corner_table(point) + "\n" for point in points)
 
 
+def without_rows(text):
+    """A configuration's text without its own rows and faults.
+
+    signoff sim runs every row of a bench at each corner it is given, so a
+    row with an at table or samples would repeat the bench there. The
+    locked rows, which the configuration includes, stay.
+    """
+    kept, keep = [], True
+    for line in text.splitlines():
+        if line.startswith("["):
+            keep = line.strip() not in ("[[spec]]", "[[fault]]")
+        if keep:
+            kept.append(line)
+    return "\n".join(kept)
+
+
 def write_config(target, config=CONFIG, points=None):
-    """A configuration that includes the given one and adds the grid points as corners."""
+    """A copy of the configuration without its own rows, with the grid points added as corners."""
     name = target.stem
-    text = [f"# PVT grid points, written by tools/pvt.py", f'include = "{config}"', f'name = "{name}"', ""]
+    text = [f"# PVT grid points, written by tools/pvt.py from {config} without its own rows",
+            f'name = "{name}"', without_rows(Path(config).read_text()), ""]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(text) + "\n" + corners_text(points or grid()))
     return target

@@ -15,7 +15,7 @@ from pathlib import Path
 from doc.op_table import TableError, read_figures
 from tools.crossings import corner_table
 from tools.pvt import grid as pvt_grid
-from tools.pvt import grid_names
+from tools.pvt import grid_names, without_rows
 
 TABLE = Path("tools/sizing.toml")
 WORK = Path("build/sizing")
@@ -249,13 +249,17 @@ def prepare(point):
     shutil.copytree(LEAVES, root / LEAVES)
     write_leaves(LEAVES, root / LEAVES, point.sizes)
 
+    # The follower's own rows repeat the loop at -40 C and under mismatch, so
+    # its copy leaves them out and the point asks for those runs itself
     for config in ("follower", "follower_schematic"):
-        extra = ""
+        source = f"signoff/{config}.toml"
         if config == "follower":
-            extra = "\n\n".join(corner_table(corner) for corner in [CROSSING] + pvt_grid())
+            corners = "\n\n".join(corner_table(corner) for corner in [CROSSING] + pvt_grid())
+            text = f"{without_rows((root / source).read_text())}\n\n{corners}\n"
+        else:
+            text = f'include = "{source}"\n'
         (root / "signoff" / f"sizing_{config}.toml").write_text(
-            f'# Written by tools/sizing.py\ninclude = "signoff/{config}.toml"\n'
-            f'name = "sizing_{config}"\n\n{extra}\n')
+            f'# Written by tools/sizing.py\nname = "sizing_{config}"\n{text}')
 
     netlists = [f"build/netlist/{leaf.stem}.spice" for leaf in sorted(LEAVES.glob("*.sch"))]
     result = subprocess.run(["make", "-s", *netlists, "build/netlist/follower_amp.spice"], cwd=root,
