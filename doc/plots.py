@@ -23,6 +23,7 @@ from measure.waveform import (
 )
 
 RUNS = Path("build/signoff/follower/spec")
+PVT_RECORD = Path("runs/pvt.txt")
 DOC = Path("doc")
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 COLOURS = dict(zip(CORNERS, ["C0", "C1", "C2", "C3", "C4"]))
@@ -35,6 +36,7 @@ PSRR_AT_HZ = 500e3
 PSRR_STRETCH_DB = 50
 PSRR_STRETCH_AT_HZ = 10e3
 SETTLE_MAX_NS = 500
+SPREAD_MAX = 1.3
 BAND_V = 1e-3
 
 # Sweeps the benches must cover
@@ -236,6 +238,53 @@ def plot_model_step(runs, target):
     save(figure, runs, target)
 
 
+# Spread over the PVT grid
+
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+PVT_NETLISTS = {"schematic": "-", "extracted": "--"}
+PVT_SUPPLIES = {1.62: "o", 1.98: "s"}
+
+
+def read_pvt(record):
+    """Spread by netlist, process and supply, as (temperature, spread) pairs from a make pvt record."""
+    if not Path(record).is_file():
+        raise PlotError(f"{record} is missing, run make pvt first")
+    points = {}
+    for number, line in enumerate(Path(record).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            netlist, process, vdd, temperature = fields[0], fields[2], float(fields[3]), float(fields[4])
+            figures = dict(field.split("=", 1) for field in fields[6:])
+            spread = float(figures["spread"])
+        except (IndexError, ValueError, KeyError) as error:
+            raise PlotError(f"{record} line {number}: unreadable ({error})") from None
+        if netlist not in PVT_NETLISTS or process not in PROCESSES or vdd not in PVT_SUPPLIES:
+            raise PlotError(f"{record} line {number}: unknown netlist, process or supply")
+        points.setdefault((netlist, process, vdd), []).append((temperature, spread))
+    if not points:
+        raise PlotError(f"{record} holds no grid point")
+    return points
+
+
+def plot_pvt(record, target):
+    print(f"plots: spread over the PVT grid from {record}")
+    points = read_pvt(record)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    colours = dict(zip(PROCESSES, ["C0", "C1", "C2", "C3", "C4"]))
+    for (netlist, process, vdd), values in sorted(points.items()):
+        temperatures, spreads = zip(*sorted(values))
+        axis.plot(temperatures, spreads, PVT_NETLISTS[netlist], marker=PVT_SUPPLIES[vdd], color=colours[process],
+                  label=f"{process} {vdd:.2f} V {netlist}", linewidth=0.9, markersize=4)
+    axis.axhline(SPREAD_MAX, label=f"limit {SPREAD_MAX}", **LIMIT)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("GBW spread over the input range")
+    axis.legend(fontsize=5, ncol=3, loc="upper right")
+    axis.grid(True, **GRID)
+    save(figure, record, target)
+
+
 PLOTS = [
     ("loop_vs_input.png", plot_loop),
     ("step.png", plot_step),
@@ -250,6 +299,8 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=RUNS, metavar="FOLDER",
                         help=f"bench run folders, <bench>/<corner>/ (default {RUNS})")
     parser.add_argument("--out", type=Path, default=DOC, metavar="FOLDER", help=f"folder for the PNGs (default {DOC})")
+    parser.add_argument("--pvt", type=Path, default=PVT_RECORD, metavar="FILE",
+                        help=f"record of make pvt (default {PVT_RECORD})")
     arguments = parser.parse_args(argv)
 
     if not arguments.runs.is_dir():
@@ -268,6 +319,12 @@ def main(argv=None):
             print(f"plots: error: {name} not drawn: {error}", file=sys.stderr)
             plt.close("all")
             failed.append(name)
+    try:
+        plot_pvt(arguments.pvt, arguments.out / "spread_pvt.png")
+    except PlotError as error:
+        print(f"plots: error: spread_pvt.png not drawn: {error}", file=sys.stderr)
+        plt.close("all")
+        failed.append("spread_pvt.png")
 
     if failed:
         print(f"plots: FAILED: {', '.join(failed)}", file=sys.stderr)
