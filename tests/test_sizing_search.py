@@ -229,3 +229,75 @@ def test_point_names_each_moved_instance_once():
     sizes["MN2"] = [16.61, 3, 4]
     assert sizing_search.point_sizes(start, base, sizes) == {
         "MN2": [16.61, 3, 4], "RCP": [34.3], "MN1": [16.61, 2.83, 4]}
+
+
+# Linear steps
+
+def test_linear_step_balances_two_misses():
+    move, worst = sizing_search.linear_step([0.1, -0.05], [[-1.0, 0.0], [1.0, 0.0]], [-1, -1], [1, 1], 0.2)
+    assert move[0] == pytest.approx(0.075, abs=2e-3)
+    assert worst == pytest.approx(0.025, abs=2e-3)
+    assert move[1] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("radius, upper, expected", [(0.05, 1.0, 0.05), (0.2, 0.03, 0.03)])
+def test_linear_step_keeps_inside_radius_and_bounds(radius, upper, expected):
+    move, worst = sizing_search.linear_step([0.1, -0.05], [[-1.0, 0.0], [1.0, 0.0]], [-1, -1], [upper, 1], radius)
+    assert move[0] == pytest.approx(expected, abs=1e-6)
+    assert worst == pytest.approx(0.1 - expected, abs=1e-6)
+
+
+def test_linear_step_stays_put_where_no_move_helps():
+    move, worst = sizing_search.linear_step([0.1, 0.1], [[-1.0], [1.0]], [-1], [1], 0.2)
+    assert move[0] == pytest.approx(0.0, abs=1e-9)
+    assert worst == pytest.approx(0.1)
+
+
+def synthetic_figures(sizes):
+    """Spread falls with a wider MO1 and rises with a longer R1; pm does the reverse."""
+    width = sizes["MO1"][0] / 100
+    length = sizes["R1"][0] / 10
+    spread = 1.4 * width ** -0.3 * length ** 0.2
+    pm = 60 * width ** -0.2 * length ** 0.1
+    return {corner: {"spread": spread, "pm": pm} for corner in sizing.CORNERS}
+
+
+def moved_sizes(point):
+    """Sizes of MO1 and R1 at a point, their base sizes where it leaves them."""
+    sizes = {"MO1": [100, 0.5, 20], "R1": [10]}
+    sizes.update({name: values for key, values in point.sizes.items() for name in key.split()})
+    return sizes
+
+
+def test_linear_search_lowers_the_cost(tmp_path, monkeypatch):
+    record = tmp_path / "sizing.txt"
+    monkeypatch.setattr(sizing, "RECORD", record)
+    monkeypatch.setattr(sizing, "leaves_digest", lambda: "0000000000")
+    monkeypatch.setattr(sizing_search, "base_sizes", lambda found, points: {"MO1": [100, 0.5, 20], "R1": [10]})
+
+    def run_point(point, jobs, signoff, offset_samples=0):
+        point.figures = synthetic_figures(moved_sizes(point))
+        return point
+    monkeypatch.setattr(sizing, "run_point", run_point)
+
+    knobs = [Knob("MO1", "W", 0.5, 1.5), Knob("R1", "L", 0.7, 1.4)]
+    found = search(knobs=knobs, targets=[{"figure": "spread", "max": 1.3}, {"figure": "pm", "min": 55}],
+                   rounds=6, step=0.05)
+    found.method, found.trust = "linear", 0.2
+    points = {"leaves": sizing.Point("leaves", {})}
+    best, best_cost = sizing_search.run_linear(found, points, 1, 2, "signoff")
+
+    # The optimum balances spread against pm, which the widest O1 would break
+    assert best_cost < 0
+    assert best_cost < sizing_search.cost(found, synthetic_figures({"MO1": [100], "R1": [10]}), [])
+    figures = synthetic_figures(moved_sizes(best))
+    assert figures["tt"]["spread"] <= 1.3 and figures["tt"]["pm"] >= 55
+    lines = record.read_text().splitlines()
+    assert lines[0].startswith("hot.r0 ")
+    assert any(line.startswith("hot.r1k2 ") for line in lines)
+    assert any(line.startswith("hot.r1s1 ") for line in lines)
+
+
+def test_table_refuses_unknown_method(tmp_path):
+    with pytest.raises(SearchError, match="method 'newton'"):
+        read(tmp_path, TABLE.replace("rounds = 3", 'rounds = 3\nmethod = "newton"'))

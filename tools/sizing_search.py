@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from tools import sizing
 
 TABLE = Path("tools/sizing_search.toml")
@@ -44,6 +46,8 @@ class Search:
     note: str = ""
     shrink: float = 0.85
     step_min: float = 0.02
+    method: str = "random"
+    trust: float = 0.15
 
 
 # Search table
@@ -73,10 +77,13 @@ def read_searches(path):
             target["corners"] = target_corners(name, target)
         if not targets:
             raise SearchError(f"search {name} has no target")
+        method = entry.get("method", "random")
+        if method not in ("random", "linear"):
+            raise SearchError(f"search {name}: method {method!r} is not random or linear")
         searches[name] = Search(name, entry.get("base", "leaves"), entry.get("seed", 1), entry["rounds"],
-                                entry["children"], entry.get("moves", 3), entry.get("step", 0.15), knobs,
+                                entry.get("children", 0), entry.get("moves", 3), entry.get("step", 0.15), knobs,
                                 targets, entry.get("note", ""), entry.get("shrink", 0.85),
-                                entry.get("step_min", 0.02))
+                                entry.get("step_min", 0.02), method, entry.get("trust", 0.15))
     return searches
 
 
@@ -178,21 +185,27 @@ def point_sizes(start, base, sizes):
 
 # Cost
 
+def misses(search, figures):
+    """Relative miss of every target at each of its corners, in order, with None for a missing figure."""
+    out = []
+    for target in search.targets:
+        for corner in target.get("corners", sizing.CORNERS):
+            value = figures.get(corner, {}).get(target["figure"])
+            if "max" in target:
+                out.append(None if value is None else value / target["max"] - 1)
+            if "min" in target:
+                out.append(None if value is None else 1 - value / target["min"])
+    return out
+
+
 def cost(search, figures, failures):
     """Largest relative miss over the targets, negative when every target has margin."""
     if failures:
         return math.inf
-    worst = -math.inf
-    for target in search.targets:
-        for corner in target.get("corners", sizing.CORNERS):
-            value = figures.get(corner, {}).get(target["figure"])
-            if value is None:
-                return math.inf
-            if "max" in target:
-                worst = max(worst, value / target["max"] - 1)
-            if "min" in target:
-                worst = max(worst, 1 - value / target["min"])
-    return worst
+    values = misses(search, figures)
+    if any(value is None for value in values):
+        return math.inf
+    return max(values)
 
 
 def children(search, parent, step, generator):
@@ -249,6 +262,119 @@ def run_search(search, points, jobs, parallel, signoff):
     return best, best_cost
 
 
+# Linear steps
+
+def linear_step(miss, gradient, lower, upper, radius, temperature=0.005, iterations=3000):
+    """Log-factor move that minimises the largest predicted miss within the bounds and the trust radius.
+
+    The largest miss is smoothed to a log-sum-exp, which projected gradient
+    descent with a halving step minimises; the move of the best largest
+    miss seen is kept.
+    """
+    miss = np.asarray(miss, dtype=float)
+    gradient = np.asarray(gradient, dtype=float)
+    low = np.maximum(np.asarray(lower, dtype=float), -radius)
+    high = np.minimum(np.asarray(upper, dtype=float), radius)
+
+    def smooth(move):
+        predicted = miss + gradient @ move
+        top = predicted.max()
+        weights = np.exp((predicted - top) / temperature)
+        return top + temperature * math.log(weights.sum()), gradient.T @ (weights / weights.sum())
+
+    move = np.zeros(len(low))
+    best, best_worst = move, miss.max()
+    value, slope = smooth(move)
+    rate = radius
+    for _ in range(iterations):
+        trial = np.clip(move - rate * slope, low, high)
+        trial_value, trial_slope = smooth(trial)
+        if trial_value < value:
+            move, value, slope = trial, trial_value, trial_slope
+            worst = (miss + gradient @ move).max()
+            if worst < best_worst:
+                best, best_worst = move, worst
+            rate *= 1.2
+        else:
+            rate *= 0.5
+            if rate < 1e-9:
+                break
+    return best, best_worst
+
+
+def run_linear(search, points, jobs, parallel, signoff):
+    """Steps from a linear model of every target's miss against the log of each knob's factor."""
+    base = base_sizes(search, points)
+    digest = sizing.leaves_digest()
+    start = points[search.base].sizes
+
+    def evaluate(name, factors):
+        sizes = point_sizes(start, base, sizes_of(search, base, factors))
+        point = sizing.Point(name, sizes, loop_corners=loop_corners(search),
+                             mismatch_samples=mismatch_samples(search))
+        point = sizing.run_point(point, jobs, signoff)
+        with sizing.RECORD.open("a") as file:
+            file.write(sizing.record_line(point, digest) + "\n")
+        value = cost(search, point.figures, point.failures)
+        print(f"search: {sizing.summary(point)}, cost {value:.4f}", flush=True)
+        return value, point
+
+    factors = np.ones(len(search.knobs))
+    best_cost, best = evaluate(f"{search.name}.r0", list(factors))
+    if not math.isfinite(best_cost):
+        raise SearchError(f"the base point of search {search.name} has no cost")
+    radius, gradient, stale = search.trust, None, True
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
+        for round_index in range(1, search.rounds + 1):
+            miss = np.array(misses(search, best.figures), dtype=float)
+
+            # Move each knob by one step, away from a bound it would cross
+            if stale:
+                moves = []
+                for knob, factor in zip(search.knobs, factors):
+                    moves.append(search.step if factor * math.exp(search.step) <= knob.high else -search.step)
+                sets = [factors * np.exp(np.eye(len(factors))[k] * moves[k]) for k in range(len(factors))]
+                runs = [pool.submit(evaluate, f"{search.name}.r{round_index}k{k + 1}", list(values))
+                        for k, values in enumerate(sets)]
+                gradient = np.zeros((len(miss), len(factors)))
+                for k, run in enumerate(runs):
+                    value, point = run.result()
+                    moved = misses(search, point.figures)
+                    if point.failures or any(item is None for item in moved):
+                        print(f"search: knob {search.knobs[k].key} {search.knobs[k].size} is held, "
+                              f"its step point failed", flush=True)
+                        continue
+                    gradient[:, k] = (np.array(moved) - miss) / moves[k]
+                stale = False
+
+            # Try the model's move at the trust radius and at a half and a quarter of it
+            lower = np.log([knob.low for knob in search.knobs]) - np.log(factors)
+            upper = np.log([knob.high for knob in search.knobs]) - np.log(factors)
+            trials = []
+            for scale in (1.0, 0.5, 0.25):
+                move, predicted = linear_step(miss, gradient, lower, upper, radius * scale)
+                trials.append((factors * np.exp(move), predicted))
+                print(f"search: round {round_index}, radius {radius * scale:.3f}, "
+                      f"predicted cost {predicted:.4f}", flush=True)
+            runs = [pool.submit(evaluate, f"{search.name}.r{round_index}s{j + 1}", list(values))
+                    for j, (values, _) in enumerate(trials)]
+            results = [run.result() for run in runs]
+            value, j = min((value, j) for j, (value, _) in enumerate(results))
+            if value < best_cost:
+                best_cost, best, factors = value, results[j][1], trials[j][0]
+                radius = min(2 * search.trust, radius * (0.5 ** j) * 1.5)
+                stale = True
+                print(f"search: round {round_index}, best {best.name} at cost {best_cost:.4f}", flush=True)
+            else:
+                # Keep the model and narrow the region it is trusted in
+                radius *= 0.25
+                print(f"search: round {round_index}, none better, radius {radius:.3f}", flush=True)
+                if radius < search.step_min:
+                    break
+    print(f"search: {search.name} ends at {best.name}, cost {best_cost:.4f}: {sizing.size_text(best.sizes)}")
+    return best, best_cost
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools.sizing_search", description="Search sizes near a point.")
     parser.add_argument("name", help="search of the table to run")
@@ -265,7 +391,8 @@ def main(argv=None):
             raise SearchError(f"no search {arguments.name} in {arguments.table}")
         search = searches[arguments.name]
         sizing.WORK.mkdir(parents=True, exist_ok=True)
-        best, best_cost = run_search(search, points, arguments.jobs, arguments.points, arguments.signoff)
+        run = run_linear if search.method == "linear" else run_search
+        best, best_cost = run(search, points, arguments.jobs, arguments.points, arguments.signoff)
     except (SearchError, sizing.SizingError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"search: error: {error}", file=sys.stderr)
         return 1
