@@ -1,73 +1,77 @@
 # follower_amp core layout
 
 # Devices
-# Instance as in the leaf netlists, kit model, total W and L (um), fingers,
-# drain, gate, source and body nets, and the group that places it. The leaves
-# share no inner net name, so their nets keep their own names here.
+# Instance as in the leaf netlists, kit model, drain, gate, source and body
+# nets, and the group that places it. W, L and fingers are read from the leaf
+# netlists (build/layout/sizes.tcl). The leaves share no inner net name, so
+# their nets keep their own names here.
+#   name         model          drain    gate     source   body     group
 set devices {
-    XMN1         nfet_01v8_lvt  16.6  2.83  4    dn1      inn      cn       cn       pair_n
-    XMN2         nfet_01v8_lvt  16.6  2.83  4    dn2      inp      cn       cn       pair_n
-    XMP1         pfet_01v8_lvt  47.28 2     8    dp1      inn      cp       cp       pair_p
-    XMP2         pfet_01v8_lvt  47.28 2     8    dp2      inp      cp       cp       pair_p
-    XMTAILN      nfet_01v8      36    0.5   6    cn       tailn    vss      vss      input_n
-    XMTAILP      pfet_01v8      60    0.5   6    cp       tailp    vdd      vdd      tail_p
-    XMSWITCHN    nfet_01v8      5     0.5   1    mp       switchn  cn       vss      input_n
-    XMSWITCHP    pfet_01v8      10    0.5   2    mn       switchp  cp       vdd      misc_p
-    XMMIRN_IN    nfet_01v8      4     1     2    mn       mn       vss      vss      mirror_n
-    XMMIRN_OUT   nfet_01v8      12    1     6    cn       mn       vss      vss      mirror_n
-    XMMIRP_IN    pfet_01v8      8     1     2    mp       mp       vdd      vdd      mirror_p
-    XMMIRP_OUT   pfet_01v8      24    1     6    cp       mp       vdd      vdd      mirror_p
+    XMN1         nfet_01v8_lvt  dn1      inn      cn       cn       pair_n
+    XMN2         nfet_01v8_lvt  dn2      inp      cn       cn       pair_n
+    XMP1         pfet_01v8_lvt  dp1      inn      cp       cp       pair_p
+    XMP2         pfet_01v8_lvt  dp2      inp      cp       cp       pair_p
+    XMTAILN      nfet_01v8      cn       tailn    vss      vss      input_n
+    XMTAILP      pfet_01v8      cp       tailp    vdd      vdd      tail_p
+    XMSWITCHN    nfet_01v8      mp       switchn  cn       vss      input_n
+    XMSWITCHP    pfet_01v8      mn       switchp  cp       vdd      misc_p
+    XMMIRN_IN    nfet_01v8      mn       mn       vss      vss      mirror_n
+    XMMIRN_OUT   nfet_01v8      cn       mn       vss      vss      mirror_n
+    XMMIRP_IN    pfet_01v8      mp       mp       vdd      vdd      mirror_p
+    XMMIRP_OUT   pfet_01v8      cp       mp       vdd      vdd      mirror_p
 
-    XMREF        nfet_01v8      30    0.5   6    ibias    ibias    vss      vss      bias_n
-    XMSK_TP      nfet_01v8      30    0.5   6    tailp    ibias    vss      vss      bias_n
-    XMSK_SRC     nfet_01v8      30    0.5   6    srcp     ibias    vss      vss      bias_n
-    XMSK_FP      nfet_01v8      30    0.5   6    floatp   ibias    vss      vss      bias_n
-    XMSK_SWP     nfet_01v8      30    0.5   6    switchp  ibias    vss      vss      bias_n
-    XMSK_CP      nfet_01v8      15    0.5   3    cascp    ibias    vss      vss      bias_n
-    XMTN_REF     nfet_01v8      30    0.5   6    tailn    tailn    vss      vss      bias_n
-    XMTN_REP     nfet_01v8      36    0.5   6    sna      tailn    vss      vss      bias_n
-    XMSWN_REP    nfet_01v8      10    0.5   1    switchn  switchn  sna      vss      bias_n
-    XMCN_REP     nfet_01v8      2     0.5   1    cnx      cnx      vss      vss      bias_n
-    XMFN_REP     nfet_01v8_lvt  5.38  0.5   2    floatn   floatn   fna      vss      bias_n
-    XMO2_REP     nfet_01v8_lvt  37    0.26  4    fna      fna      vss      vss      bias_n
-    XMTP_REF     pfet_01v8      50    0.5   5    tailp    tailp    vdd      vdd      tail_p
-    XMSO_TN      pfet_01v8      50    0.5   5    tailn    tailp    vdd      vdd      tail_p
-    XMSO_CN      pfet_01v8      25    0.5   5    cascn    tailp    vdd      vdd      tail_p
-    XMSO_FN      pfet_01v8      50    0.5   5    floatn   tailp    vdd      vdd      tail_p
-    XMSO_SWN     pfet_01v8      50    0.5   5    switchn  tailp    vdd      vdd      tail_p
-    XMTP_REP     pfet_01v8      60    0.5   6    spa      tailp    vdd      vdd      tail_p
-    XMSWP_REP    pfet_01v8      20    0.5   2    switchp  switchp  spa      vdd      misc_p
-    XMCP_REP     pfet_01v8      5     0.5   1    cpx      cpx      vdd      vdd      misc_p
-    XMO1_REP     pfet_01v8_lvt  69.5  0.5   10   fpa      fpa      vdd      vdd      misc_p
-    XMSRC_REF    pfet_01v8      41.6  2     5    srcp     srcp     vdd      vdd      source_ref
-    XMFP_REP     pfet_01v8_lvt  14.79 0.36  3    floatp   floatp   fpa      fpa      float_rep
+    XMREF        nfet_01v8      ibias    ibias    vss      vss      bias_n
+    XMSK_TP      nfet_01v8      tailp    ibias    vss      vss      bias_n
+    XMSK_SRC     nfet_01v8      srcp     ibias    vss      vss      bias_n
+    XMSK_FP      nfet_01v8      floatp   ibias    vss      vss      bias_n
+    XMSK_SWP     nfet_01v8      switchp  ibias    vss      vss      bias_n
+    XMSK_CP      nfet_01v8      cascp    ibias    vss      vss      bias_n
+    XMTN_REF     nfet_01v8      tailn    tailn    vss      vss      bias_n
+    XMTN_REP     nfet_01v8      sna      tailn    vss      vss      bias_n
+    XMSWN_REP    nfet_01v8      switchn  switchn  sna      vss      bias_n
+    XMCN_REP     nfet_01v8      cnx      cnx      vss      vss      bias_n
+    XMFN_REP     nfet_01v8_lvt  floatn   floatn   fna      vss      bias_n
+    XMO2_REP     nfet_01v8_lvt  fna      fna      vss      vss      bias_n
+    XMTP_REF     pfet_01v8      tailp    tailp    vdd      vdd      tail_p
+    XMSO_TN      pfet_01v8      tailn    tailp    vdd      vdd      tail_p
+    XMSO_CN      pfet_01v8      cascn    tailp    vdd      vdd      tail_p
+    XMSO_FN      pfet_01v8      floatn   tailp    vdd      vdd      tail_p
+    XMSO_SWN     pfet_01v8      switchn  tailp    vdd      vdd      tail_p
+    XMTP_REP     pfet_01v8      spa      tailp    vdd      vdd      tail_p
+    XMSWP_REP    pfet_01v8      switchp  switchp  spa      vdd      misc_p
+    XMCP_REP     pfet_01v8      cpx      cpx      vdd      vdd      misc_p
+    XMO1_REP     pfet_01v8_lvt  fpa      fpa      vdd      vdd      misc_p
+    XMSRC_REF    pfet_01v8      srcp     srcp     vdd      vdd      source_ref
+    XMFP_REP     pfet_01v8_lvt  floatp   floatp   fpa      fpa      float_rep
 
-    XMSRC1       pfet_01v8      194   2     20   dn1      srcp     vdd      vdd      source
-    XMSRC2       pfet_01v8      194   2     20   dn2      srcp     vdd      vdd      source
-    XMCP1        pfet_01v8      43.04 0.5   4    x1       cascp    dn1      vdd      misc_p
-    XMCP2        pfet_01v8      43.04 0.5   4    gp       cascp    dn2      vdd      misc_p
-    XMFLP1       pfet_01v8_lvt  29.58 0.36  6    y1       floatp   x1       x1       float_p
-    XMFLN1       nfet_01v8_lvt  10.76 0.5   4    x1       floatn   y1       vss      sum_n
-    XMABP        pfet_01v8_lvt  29.58 0.36  6    gn       floatp   gp       gp       class_ab_p
-    XMABN        nfet_01v8_lvt  10.76 0.5   4    gp       floatn   gn       vss      sum_n
-    XMCN1        nfet_01v8      20    0.5   4    y1       cascn    dp1      vss      sum_n
-    XMCN2        nfet_01v8      20    0.5   4    gn       cascn    dp2      vss      sum_n
-    XMM1         nfet_01v8      144   1.5   10   dp1      y1       vss      vss      sum_mirror
-    XMM2         nfet_01v8      144   1.5   10   dp2      y1       vss      vss      sum_mirror
+    XMSRC1       pfet_01v8      dn1      srcp     vdd      vdd      source
+    XMSRC2       pfet_01v8      dn2      srcp     vdd      vdd      source
+    XMCP1        pfet_01v8      x1       cascp    dn1      vdd      misc_p
+    XMCP2        pfet_01v8      gp       cascp    dn2      vdd      misc_p
+    XMFLP1       pfet_01v8_lvt  y1       floatp   x1       x1       float_p
+    XMFLN1       nfet_01v8_lvt  x1       floatn   y1       vss      sum_n
+    XMABP        pfet_01v8_lvt  gn       floatp   gp       gp       class_ab_p
+    XMABN        nfet_01v8_lvt  gp       floatn   gn       vss      sum_n
+    XMCN1        nfet_01v8      y1       cascn    dp1      vss      sum_n
+    XMCN2        nfet_01v8      gn       cascn    dp2      vss      sum_n
+    XMM1         nfet_01v8      dp1      y1       vss      vss      sum_mirror
+    XMM2         nfet_01v8      dp2      y1       vss      vss      sum_mirror
 
-    XMO1         pfet_01v8_lvt  208.44 0.5   36   out      gp       vdd      vdd      output_p
-    XMO2         nfet_01v8_lvt  46.24 0.26  8    out      gn       vss      vss      output_n
+    XMO1         pfet_01v8_lvt  out      gp       vdd      vdd      output_p
+    XMO2         nfet_01v8_lvt  out      gn       vss      vss      output_n
 }
 
 # Capacitors and resistors
 # A capacitor lists its top plate first. Resistor bodies lie on the substrate.
+# A resistor's L and a capacitor's W and L are read from the leaf netlists.
+#   name         model              plus     minus      group
 set passives {
-    XC1          cap_mim_m3_1       {w 22.76 l 22.76}   gp       miller_p   miller_c
-    XC2          cap_mim_m3_1       {w 22.76 l 22.76}   gn       miller_n   miller_c
-    XR1          res_high_po_1p41   {l 18.77}        out      miller_p   miller_r
-    XR2          res_high_po_1p41   {l 18.77}        out      miller_n   miller_r
-    XRCP         res_high_po_0p35   {l 34.3}        cascp    cpx        bias_r
-    XRCN         res_high_po_0p35   {l 32}        cnx      cascn      bias_r
+    XC1          cap_mim_m3_1       gp       miller_p   miller_c
+    XC2          cap_mim_m3_1       gn       miller_n   miller_c
+    XR1          res_high_po_1p41   out      miller_p   miller_r
+    XR2          res_high_po_1p41   out      miller_n   miller_r
+    XRCP         res_high_po_0p35   cascp    cpx        bias_r
+    XRCN         res_high_po_0p35   cnx      cascn      bias_r
 }
 
 # Matched groups
@@ -271,20 +275,67 @@ proc place {cell name x y} {
 proc read_tables {} {
     global devices passives groups device passive group_rule
     set device [dict create]
-    foreach {name type w l nf drain gate source body group} $devices {
+    foreach {name type drain gate source body group} $devices {
         if {[dict exists $device $name]} {error "device $name is listed twice"}
-        if {$nf < 1 || $nf != int($nf)} {error "device $name has nf $nf"}
-        dict set device $name [dict create type $type w $w l $l nf $nf \
-            d $drain g $gate s $source b $body group $group]
+        dict set device $name [dict create type $type d $drain g $gate s $source b $body group $group]
     }
     set passive [dict create]
-    foreach {name kind size plus minus group} $passives {
-        dict set passive $name [dict create kind $kind size $size plus $plus minus $minus group $group]
+    foreach {name kind plus minus group} $passives {
+        if {[dict exists $passive $name] || [dict exists $device $name]} {error "$name is listed twice"}
+        dict set passive $name [dict create kind $kind plus $plus minus $minus group $group]
     }
     set group_rule [dict create]
     foreach {name kind rows dummy} $groups {
         dict set group_rule $name [dict create kind $kind rows $rows dummy $dummy]
     }
+}
+
+# Sizes of every device and passive from the leaf netlists
+#
+# The tables and the leaves must name the same instances, so a device added to
+# or dropped from a leaf stops the layout rather than leaving it out or
+# drawing a stale one.
+proc read_sizes {path} {
+    global device passive sizes
+    if {![file exists $path]} {error "no $path, which layout/sizes.py writes from the leaf netlists"}
+    uplevel #0 [list source $path]
+
+    # Match the instances both ways
+    set listed [concat [dict keys $device] [dict keys $passive]]
+    set unread {}
+    foreach name $listed {
+        if {![dict exists $sizes $name]} {lappend unread $name}
+    }
+    set unplaced {}
+    dict for {name read} $sizes {
+        if {$name ni $listed} {lappend unplaced "$name ([dict get $read leaf])"}
+    }
+    if {[llength $unread] > 0} {
+        error "the leaf netlists lack [join $unread {, }], which the tables hold"
+    }
+    if {[llength $unplaced] > 0} {
+        error "the tables lack [join $unplaced {, }], which the leaf netlists hold"
+    }
+
+    # Fill in the sizes, once the models agree
+    dict for {name row} $device {
+        set read [dict get $sizes $name]
+        if {[dict get $read model] ne [dict get $row type]} {
+            error "$name is a [dict get $read model] in [dict get $read leaf] but a [dict get $row type] in the tables"
+        }
+        set nf [dict get $read nf]
+        if {$nf < 1 || $nf != int($nf)} {error "device $name has nf $nf"}
+        foreach key {w l} {dict set device $name $key [dict get $read $key]}
+        dict set device $name nf [expr {int($nf)}]
+    }
+    dict for {name row} $passive {
+        set read [dict get $sizes $name]
+        if {[dict get $read model] ne [dict get $row kind]} {
+            error "$name is a [dict get $read model] in [dict get $read leaf] but a [dict get $row kind] in the tables"
+        }
+        dict set passive $name size [dict remove $read leaf model]
+    }
+    puts "layout: sizes of [dict size $sizes] instances from $path"
 }
 
 # Names in a group, from the device table or, with "passive", the passives
@@ -963,6 +1014,7 @@ proc main {} {
     global bands islands rule ports slots width
 
     read_tables
+    read_sizes $::sizes_file
     check_floorplan
     load follower_amp
     plan_bands
@@ -1103,6 +1155,7 @@ proc main {} {
 }
 
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set sizes_file [file normalize $outdir/sizes.tcl]
 file mkdir $outdir
 cd $outdir
 file delete {*}[glob -nocomplain *.mag *.gds]

@@ -4,6 +4,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
+CORE_NETLISTS := $(patsubst %,$(NETLIST_DIR)/follower_%.spice,bias input summing output)
 
 .PHONY: layout layout-png
 
@@ -12,9 +13,15 @@ all: layout
 
 layout: $(LAYOUT_DIR)/follower_amp.gds $(NETLIST_DIR)/follower_amp.spice
 
+# Device sizes, read from the leaf netlists
+$(LAYOUT_DIR)/sizes.tcl: layout/sizes.py $(CORE_NETLISTS)
+	@echo "layout: sizes from the leaf netlists into $@"
+	@mkdir -p $(LAYOUT_DIR)
+	@$(PYTHON_EXE) layout/sizes.py $@ $(CORE_NETLISTS)
+
 # Magic exits 0 after many script errors, so the script exits 1 on its own
 # failures and the log is searched for Magic's errors as well.
-$(LAYOUT_DIR)/follower_amp.gds: layout/follower_amp.tcl
+$(LAYOUT_DIR)/follower_amp.gds: layout/follower_amp.tcl $(LAYOUT_DIR)/sizes.tcl
 	@echo "layout: $(MAGIC) layout/follower_amp.tcl (log in $(LOG_DIR)/layout.log)"
 	@mkdir -p $(LAYOUT_DIR) $(LOG_DIR)
 	@set -o pipefail; \
