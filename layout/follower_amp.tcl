@@ -79,7 +79,7 @@ set passives {
 # the net of a dummy finger at each end of every row, or "-" for none.
 # centroid: one row of pairs of fingers, mirrored about the middle
 # interdigit: alternating pairs of fingers, each row starting with the other
-#   device
+#   device and holding as many pairs of one device as of the other
 # ratio: the smaller device of a mirror between two halves of the larger
 # Any other group gets one strip of diffusion for each of its devices.
 set groups {
@@ -387,12 +387,15 @@ proc arrange {group} {
             lappend result [doubled [concat $half [lreverse $half]]]
         }
         interdigit {
-            if {$nfa != $nfb || $nfa % (2 * $rows) != 0} {
-                error "group $group needs equal fingers in pairs on each of $rows rows ($a $nfa, $b $nfb)"
+            if {$nfa != $nfb || $nfa % 2 != 0 || $nfa / 2 < $rows} {
+                error "group $group needs equal fingers in pairs, at least one on each of $rows rows ($a $nfa, $b $nfb)"
             }
+            # Spread the pairs over the rows, the first rows taking one more
+            set pairs [expr {$nfa / 2}]
             for {set r 0} {$r < $rows} {incr r} {
                 set order [expr {$r % 2 == 0 ? [list $a $b] : [list $b $a]}]
-                lappend result [doubled [concat {*}[repeat $order [expr {$nfa / (2 * $rows)}]]]]
+                set count [expr {$pairs / $rows + ($r < $pairs % $rows ? 1 : 0)}]
+                lappend result [doubled [concat {*}[repeat $order $count]]]
             }
         }
         ratio {
