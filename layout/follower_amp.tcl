@@ -508,11 +508,15 @@ proc make_strip {name fingers dummy} {
         lappend gates [expr {$finger eq "dummy" ? $dummy : [dict get $device $finger g]}]
     }
 
-    # Check the finger against the grid and the generator's minimum
+    # Round the finger to the 5 nm grid, since W over nf from the leaves need
+    # not fall on it, and say what was drawn. L is the leaf's own and must be
+    # on the grid already.
     set finger_width [grid $unit]
     if {abs($finger_width - $unit) > 1e-6} {
-        error "strip $name has fingers of W $unit um, off the 5 nm grid"
+        puts [format "layout: strip %s has fingers of W %.3f um for %.4f um, to the 5 nm grid" \
+            $name $finger_width $unit]
     }
+    if {abs([grid $l] - $l) > 1e-6} {error "strip $name has fingers of L $l um, off the 5 nm grid"}
     foreach {key value} [list wmin $finger_width lmin $l] {
         if {$value < [kit_minimum $type $key]} {
             error "strip $name has fingers of W $finger_width and L $l, under the kit's $key of [kit_minimum $type $key] um"
