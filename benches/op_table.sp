@@ -67,6 +67,12 @@ while j <= 3
     let margin_mv = 1000*(abs(@m.xdut.xamp.{$path}[vds]) - @m.xdut.xamp.{$path}[vdsat])
     echo "{$name}_{$place}_id_ua = $&id_ua"
     echo "{$name}_{$place}_margin_mv = $&margin_mv"
+
+    * Give the input pairs' transconductance too, the first four names
+    if k <= 4
+      let gm_us = 1e6*@m.xdut.xamp.{$path}[gm]
+      echo "{$name}_{$place}_gm_us = $&gm_us"
+    end
     let k = k + 1
   end
   let j = j + 1
