@@ -173,6 +173,15 @@ def test_cost_of_missing_figure_or_failed_run_is_infinite():
     assert sizing_search.cost(search(), corners(), ["loop at tt printed no figure line"]) == math.inf
 
 
+def test_cost_weighs_a_target():
+    targets = [{"figure": "spread", "max": 1.3, "weight": 3}, {"figure": "pm", "min": 55}]
+    figures = corners(tt={"spread": 1.365, "pm": 49.5})
+    assert sizing_search.cost(search(targets=targets), figures, []) == pytest.approx(0.15)
+    figures = corners(tt={"spread": 1.2, "pm": 49.5})
+    assert sizing_search.cost(search(targets=targets), figures, []) == pytest.approx(0.1)
+    assert sizing_search.misses(search(targets=targets), figures)[0] == pytest.approx(3 * (1.2 / 1.3 - 1))
+
+
 def test_cost_reads_only_the_target_corners():
     targets = [{"figure": "pm", "min": 55, "corners": ["ss_cold_rc_low"]}]
     figures = corners(tt={"spread": 2.0, "pm": 10})

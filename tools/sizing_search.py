@@ -71,7 +71,7 @@ def read_searches(path):
             raise SearchError(f"search {name} has no knob")
         targets = entry.get("target", [])
         for target in targets:
-            if set(target) - {"figure", "min", "max", "corners", "samples"} or "figure" not in target \
+            if set(target) - {"figure", "min", "max", "corners", "samples", "weight"} or "figure" not in target \
                     or not ({"min", "max"} & set(target)):
                 raise SearchError(f"search {name}: target {target} needs a figure and a min or max")
             target["corners"] = target_corners(name, target)
@@ -186,15 +186,16 @@ def point_sizes(start, base, sizes):
 # Cost
 
 def misses(search, figures):
-    """Relative miss of every target at each of its corners, in order, with None for a missing figure."""
+    """Relative miss of every target at each of its corners, times its weight, with None for a missing figure."""
     out = []
     for target in search.targets:
+        weight = target.get("weight", 1)
         for corner in target.get("corners", sizing.CORNERS):
             value = figures.get(corner, {}).get(target["figure"])
             if "max" in target:
-                out.append(None if value is None else value / target["max"] - 1)
+                out.append(None if value is None else weight * (value / target["max"] - 1))
             if "min" in target:
-                out.append(None if value is None else 1 - value / target["min"])
+                out.append(None if value is None else weight * (1 - value / target["min"]))
     return out
 
 
