@@ -338,6 +338,8 @@ def every_corner():
         "follow": {corner: f"error_max=0.0031435, error_mv={1 + i}, error_at_mv=101.16"
                    for i, corner in enumerate(sizing.CORNERS)},
         "op_table": {corner: "mn1_low_id_ua=1.8e-05, mo1_mid_id_ua=39.93" for corner in sizing.CORNERS},
+        "handover": {"ss_cold": "ring_gain=0.011, tail_max_ua=45.5, overlap_mv=95"},
+        "model": {"ss_cold": "model_settle_ns=100, transistor_settle_ns=104, settle_error_pct=3.846"},
     }
 
 
@@ -489,3 +491,12 @@ def test_every_point_of_the_table_writes_into_the_leaves(tmp_path):
     assert "leaves" in points
     for point in points.values():
         sizing.write_leaves(sizing.LEAVES, tmp_path, point.sizes)
+
+
+def test_point_keeps_the_overlap_and_model_error_at_ss_cold(tmp_path, monkeypatch):
+    point, _ = run_point(tmp_path, monkeypatch, every_corner())
+    assert point.failures == []
+    assert point.figures["ss_cold"]["overlap"] == 95.0
+    assert point.figures["ss_cold"]["ring"] == 0.011
+    assert point.figures["ss_cold"]["model_error"] == 3.846
+    assert "overlap" not in point.figures["tt"]

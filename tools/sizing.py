@@ -36,12 +36,15 @@ COLD = ["fs_m40_1v62", "ff_m40_1v98"]
 MISMATCH_CORNER = "fs_hot"
 
 # Benches of a point: configuration, corners and sample count. Loop,
-# follow and op_table run at every point, the others when it asks for
-# every row.
+# follow and op_table run at every point, with the hand-over and the model
+# at ss_cold, where their rows have the least margin, and the others when
+# the point asks for every row.
 BENCHES = {
     "loop": ("follower", CORNERS + [CROSSING["name"]], 0),
     "follow": ("follower", CORNERS, 0),
     "op_table": ("follower_schematic", CORNERS, 0),
+    "handover": ("follower_schematic", ["ss_cold"], 0),
+    "model": ("follower", ["ss_cold"], 0),
 }
 EVERY_ROW = {
     "supply": ("follower", CORNERS, 0),
@@ -68,6 +71,8 @@ LABELS = {
         "gbw_spread_inner": "spread_inner", "plateau_ratio": "plateau", "gain_mid_db": "gain_mid",
     },
     "follow": {"error_mv": "follow", "error_at_mv": "follow_at"},
+    "handover": {"overlap_mv": "overlap", "ring_gain": "ring"},
+    "model": {"settle_error_pct": "model_error"},
     "offset": {"low_mv": "offset_lo", "mid_mv": "offset_mid", "high_mv": "offset_hi"},
     "op_table": {
         "mo1_mid_id_ua": "idle", "mo1_high_margin_mv": "o1_hi_m", "mo2_low_margin_mv": "o2_lo_m",
@@ -475,6 +480,7 @@ def main(argv=None):
             "#   plateau (GBW at VDD-0.2 V over GBW at 0.2 V), gain_mid (loop gain at 1 kHz at mid-rail) dB;\n"
             "#   PVT grid points are named as in runs/pvt.txt (make pvt)\n"
             "# loop mismatch at fs_hot: spread_mc and gbw_mc (worst sample), spread_sigma\n"
+            "# handover at ss_cold: overlap mV, ring; model at ss_cold: model_error %\n"
             "# follow: largest ramp error mV and the input level in mV where it falls\n"
             "# op_table: idle (O1 at mid-rail) uA, o1_hi_m and o2_lo_m (O1 at VDD-0.1 V, O2 at 0.1 V)\n"
             "#   and src_m and casc_m (P summing source and cascode at mid-rail) as |Vds| less Vds,sat mV,\n"
