@@ -233,18 +233,92 @@ Spread at -40 C on the fast-pfet corners
 The searched core met the spread at the five corners on its extracted netlist,
 but missed it between them when run unchanged (extracted, loop bench). At fs
 with 1.62 V and -40 C, res and cap high, the spread was 1.442, and at ff with
-1.98 V and -40 C, res and cap low, it was 1.343. Ten mismatch samples at fs_hot
-gave spreads of 1.285 to 1.405.
+1.98 V and -40 C, res and cap low, it was 1.343. ``make pvt`` on the schematic
+(``runs/pvt.txt`` of that sizing) put the worst of its 30 points at 1.443, and
+every point at -40 C on a fast pfet above 1.3.
 
-The cause was measured on the schematic with an operating-point deck at fs with
-1.62 V. The input pairs' gm ratio hardly moves with temperature. On its plateau
-(input at VDD-0.2 V) the N pair gives 267 uS at -40 C and 198 uS at 105 C, and
-the P pair on its plateau (0.2 V) gives 188 uS and 152 uS, so N over P is 1.42
-at -40 C and 1.30 at 105 C. At -40 C the loop GBW follows that ratio (plateaus
-of 17.30 and 12.43 MHz, ratio 1.39). At 105 C the N plateau reaches only
-10.94 MHz against 10.72 MHz for the P plateau (ratio 1.02), because at fs_hot
-the P summing source and P cascode are in triode (\|Vgs(O1)\| at idle 0.166 V
-against Vds,sat of 0.134 V and 0.178 V) and shunt about a fifth of the N pair's
-signal current to vdd. The sizing that balanced the pairs at 105 C therefore
-balanced them against that loss, which vanishes at -40 C. The fix is recorded
-with the sizing that follows.
+The op_table bench, run at fs_hot and again with ``--at temp=-40``, shows that
+the pairs' gm ratio moves little with temperature. With the input 0.1 V from
+a rail, MN1 gives 192 uS at 105 C and 269 uS at -40 C, and MP1 144 uS and
+189 uS, so N over P is 1.33 and 1.42. The N pair carries 20.0 uA at both
+temperatures, while the P pair falls from 19.8 to 17.9 uA at -40 C, which
+accounts for most of that 7%. The gm over Id of both pairs rises by the same
+1.4 times, so the inversion level is not the cause. The loop bench's plateaus
+tell the rest. At -40 C they follow the pairs (17.30 and 12.43 MHz, a ratio of
+1.39), but at fs_hot the N plateau reaches only 10.94 MHz against 10.72 MHz
+(1.02). There the P summing source and cascode are in triode (\|Vgs(O1)\| at
+idle 0.166 V against Vds,sat of 0.134 V and 0.178 V) and shunt about a fifth
+of the N pair's signal current to vdd. The sizing that balanced the pairs at
+105 C had balanced them against that loss, which is gone at -40 C.
+
+Narrowing the N pair alone (sweep room, ``runs/sizing.txt``) brought fs at
+-40 C to 1.32 but fs_hot to 1.40, and widening the P summing stack for room
+raised the N plateau at fs_hot (to 12.0 MHz at point room.4) and with it the
+spread there. The fix is the sizing of search lin4 in the note on the linear
+searches below.
+
+Room of the P summing stack at fs_hot
+-------------------------------------
+
+At fs_hot the P summing source and cascode between vdd and gp get only
+\|Vgs(O1)\| at idle, 0.166 V, against about 0.31 V of saturation voltage, so
+the loop gain at 1 kHz at mid-rail is 48 dB (the chopped version needs about
+61 dB there, and 10 mV more for its fold switches). Three attempts were made,
+each recorded with its figures at fs_hot on the schematic:
+
+1. Wider P cascodes and summing sources (sweep room, points room.3 to room.5
+   and R24). The source leaves triode (-25 to +7 mV of margin), the cascode
+   stays 122 to 134 mV in triode, and the gain at mid-rail rises only to
+   50.3 dB.
+2. O1 and its replica at L = 0.7 and 1 um (points room.7, room2.3 and sweep
+   o1long), where \|Vth\| at fs_hot is larger. At 300/1 the source has 51 mV
+   of margin, the cascode -74 mV, and the gain at mid-rail reaches 64.9 dB.
+   The longer O1 saturates worse 0.1 V from the top rail, so the top end loses
+   1.30 to 1.32 of GBW at the hot corners: the spread is 1.42 at ff_hot, and
+   with the pairs rebalanced (sweep o1mix) 1.54 to 1.83 at ff_hot with 7.3 to
+   7.9 MHz at fs_hot. Its gate capacitance also takes the ss_cold crossing
+   with res and cap low to 50.6 to 51.2 deg.
+3. No P cascodes, the floating class-AB control fed from the summing sources'
+   drains (record nocascode in ``runs/room.txt``, leaf netlist edited). The
+   source is saturated at fs_hot, the gain at mid-rail is 53.4 dB and the N
+   plateau comes back (plateau ratio 1.21). The N pair's drain then sits at
+   gp, so on a slow pfet the N pair is in triode at the top of the range: the
+   smallest loop gain at ss_cold falls to 34.6 dB at 1.52 V.
+
+None of the three gives the stack its room without a loss elsewhere, because
+the room and the top end both depend on O1 at the fast-pfet hot corners: a
+denser or longer O1 gives room and pinches off 0.1 V from the rail. The design
+keeps O1 near L = 0.6 um, and the chopped version must take its fold switches'
+drop from a stack that is in triode at fs_hot.
+
+Spread under mismatch at fs_hot
+-------------------------------
+
+Ten mismatch samples at fs_hot gave a spread of up to 1.422 on the schematic
+(point leaves with ``--mismatch-samples 10``), against 1.277 without mismatch.
+The plateaus moved by up to 7%, and a spread, as the largest over the smallest
+GBW, rises whichever way a plateau moves. Larger 1:3 mirrors and switches
+(sweep match) left the worst sample at 1.40 to 1.41. The tail currents come
+through chains of four to six mirrors at L = 0.5 um, and the bias chains at
+four times their area (sweep biasarea) lowered the sigma from 0.044 to 0.024
+to 0.030, but moved the nominal GBW and spread. The linear searches below take
+the chains' area as one knob and the worst sample as a target.
+
+Searches for the grid and the samples
+-------------------------------------
+
+The random local search of the earlier note (search cold, from point R24 with
+grid and mismatch targets) found no better point in four rounds, because a
+move of three knobs rarely lowers the largest miss over 40 targets at once.
+``make sizing-search`` therefore gained a linear method: each round moves
+every knob once, fits the change of every target's miss, and tries the move
+that minimises the largest predicted miss within a trust radius. Search lin
+took the worst listed grid point from 1.443 to 1.289 in five rounds, but let
+the GBW at fs_hot fall to 8.25 MHz, because every target weighed the same.
+Search lin2 weighed the locked rows' margins twice (point lin2.r1s2, called
+L2). Run with every row, L2 lost the hand-over overlap at ss_cold (20 mV
+against at least 80), which no search point had run, so the hand-over and the
+model bench at ss_cold were added to every point. The overlap turned out to
+hang on the N tail's width against its replica (105 mV at 6% more width, point lin3.r1k5), and
+search lin3 restored it in one round (point L3). Search lin4 then weighed the
+spread at the five corners four times.
