@@ -16,29 +16,29 @@ T {P switch gate} 1340 -1120 0 0 0.4 0.4 {}
 T {N switch gate} 2240 -1120 0 0 0.4 0.4 {}
 T {10 uA reference at the N tail's density} 720 -2060 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the reference} 720 -2260 0 0 0.25 0.25 {layer=8}
-T {P tail gate, 10/12 of MTAILP} 720 -2460 0 0 0.25 0.25 {layer=8}
+T {P tail gate, sets 14.4 uA in MTAILP} 720 -2460 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the P reference} 1620 -2460 0 0 0.25 0.25 {layer=8}
-T {N tail gate, 10/12 of MTAILN, away from the ibias pin} 1620 -2260 0 0 0.25 0.25 {layer=8}
+T {N tail gate, sets 11.2 uA in MTAILN, away from the ibias pin} 1620 -2260 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the reference} 2520 -2260 0 0 0.25 0.25 {layer=8}
-T {1:4.7 of the summing sources} 2520 -2460 0 0 0.25 0.25 {layer=8}
-T {P cascode at 1:8.6} 720 -1740 0 0 0.25 0.25 {layer=8}
-T {about 32 kOhm, 0.16 V across the summing sources} 720 -1540 0 0 0.25 0.25 {layer=8}
+T {1:5.2 of the summing sources} 2520 -2460 0 0 0.25 0.25 {layer=8}
+T {P cascode at 1:10.5} 720 -1740 0 0 0.25 0.25 {layer=8}
+T {about 36 kOhm, 0.18 V across the summing sources} 720 -1540 0 0 0.25 0.25 {layer=8}
 T {5 uA copy of the reference} 720 -1340 0 0 0.25 0.25 {layer=8}
 T {5 uA copy of the P reference} 1620 -1740 0 0 0.25 0.25 {layer=8}
-T {about 30 kOhm, 0.15 V across the summing mirror, keeps the P pair saturated at the low end} 1620 -1540 0 0 0.25 0.25 {layer=8}
-T {N cascode at 1:10} 1620 -1340 0 0 0.25 0.25 {layer=8}
+T {about 24 kOhm, 0.12 V across the summing mirror, keeps the P pair saturated at the low end} 1620 -1540 0 0 0.25 0.25 {layer=8}
+T {N cascode at 1:8} 1620 -1340 0 0 0.25 0.25 {layer=8}
 T {O1 replica at 1:3, sets the idle current} 2520 -1740 0 0 0.25 0.25 {layer=8}
 T {floating P at 1:2, body on source} 2520 -1540 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the reference} 2520 -1340 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the P reference} 720 -1020 0 0 0.25 0.25 {layer=8}
 T {floating N at 1:2} 720 -820 0 0 0.25 0.25 {layer=8}
 T {O2 replica at 1:1.25, sets the idle current} 720 -620 0 0 0.25 0.25 {layer=8}
-T {P tail replica, held just inside triode at 10 of 12 uA} 1620 -1020 0 0 0.25 0.25 {layer=8}
+T {P tail replica, held just inside triode at 10 of 14.4 uA} 1620 -1020 0 0 0.25 0.25 {layer=8}
 T {P switch at twice its width, hand-over at half the tail} 1620 -820 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the reference} 1620 -620 0 0 0.25 0.25 {layer=8}
 T {10 uA copy of the P reference} 2520 -1020 0 0 0.25 0.25 {layer=8}
 T {N switch at twice its width, hand-over at half the tail} 2520 -820 0 0 0.25 0.25 {layer=8}
-T {N tail replica, held just inside triode at 10 of 12 uA} 2520 -620 0 0 0.25 0.25 {layer=8}
+T {N tail replica, held just inside triode at 10 of 11.2 uA} 2520 -620 0 0 0.25 0.25 {layer=8}
 N 520 -2070 520 -2100 {lab=ibias}
 N 520 -2010 520 -1980 {lab=vss}
 N 480 -2040 440 -2040 {lab=ibias}
@@ -150,8 +150,8 @@ C {devices/opin.sym} 80 -2270 0 0 {name=p10 lab=floatp}
 C {devices/iopin.sym} 80 -2240 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 80 -2210 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -2040 0 0 {name=MREF
-W=30
-L=0.5
+W=32.81
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -164,8 +164,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -2240 0 0 {name=MSK_TP
-W=30
-L=0.5
+W=32.81
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -178,8 +178,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -2440 0 0 {name=MTP_REF
-W=50
-L=0.5
+W=54.68
+L=0.55
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -192,8 +192,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -2440 0 0 {name=MSO_TN
-W=50
-L=0.5
+W=54.68
+L=0.55
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -206,8 +206,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -2240 0 0 {name=MTN_REF
-W=30
-L=0.5
+W=32.81
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -220,8 +220,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -2240 0 0 {name=MSK_SRC
-W=30
-L=0.5
+W=32.81
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -234,7 +234,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -2440 0 0 {name=MSRC_REF
-W=41.6
+W=47.53
 L=2
 nf=5
 mult=1
@@ -262,13 +262,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 -1520 0 0 {name=RCP
-L=34.3
+L=38.93
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1320 0 0 {name=MSK_CP
-W=15
-L=0.5
+W=16.4
+L=0.55
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -281,8 +281,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1720 0 0 {name=MSO_CN
-W=25
-L=0.5
+W=27.34
+L=0.55
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -295,7 +295,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 1420 -1520 0 0 {name=RCN
-L=32
+L=26.06
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -314,8 +314,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1720 0 0 {name=MO1_REP
-W=69.5
-L=0.5
+W=77.23
+L=0.56
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -328,7 +328,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -1520 0 0 {name=MFP_REP
-W=14.79
+W=18.63
 L=0.36
 nf=3
 mult=1
@@ -342,8 +342,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -1320 0 0 {name=MSK_FP
-W=30
-L=0.5
+W=32.81
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -356,8 +356,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1000 0 0 {name=MSO_FN
-W=50
-L=0.5
+W=54.68
+L=0.55
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -370,7 +370,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -800 0 0 {name=MFN_REP
-W=5.38
+W=4.62
 L=0.5
 nf=2
 mult=1
@@ -384,8 +384,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MO2_REP
-W=37
-L=0.26
+W=32.11
+L=0.25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -398,8 +398,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1000 0 0 {name=MTP_REP
-W=60
-L=0.5
+W=78.69
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -426,8 +426,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -600 0 0 {name=MSK_SWP
-W=30
-L=0.5
+W=32.81
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -440,8 +440,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -1000 0 0 {name=MSO_SWN
-W=50
-L=0.5
+W=54.68
+L=0.55
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -468,8 +468,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -600 0 0 {name=MTN_REP
-W=36
-L=0.5
+W=36.88
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

@@ -9,12 +9,12 @@ T {Input pairs} 440 -1500 0 0 0.4 0.4 {}
 T {Tail sources} 440 -1060 0 0 0.4 0.4 {}
 T {Current switches} 440 -820 0 0 0.4 0.4 {}
 T {1:3 mirrors} 440 -580 0 0 0.4 0.4 {}
-T {L = 2.83 um lifts the top end at 105 C, long enough to keep its pole off the GBW, body on source} 720 -1400 0 0 0.25 0.25 {layer=8}
+T {N plateau level with the P plateau from -40 to 105 C, body on source} 720 -1400 0 0 0.25 0.25 {layer=8}
 T {matches MN1} 720 -1200 0 0 0.25 0.25 {layer=8}
-T {IC about 3 at 6 uA, body on source, 1.6 mV pair sigma} 1620 -1400 0 0 0.25 0.25 {layer=8}
+T {7.2 uA each at mid-rail, body on source} 1620 -1400 0 0 0.25 0.25 {layer=8}
 T {matches MP1} 1620 -1200 0 0 0.25 0.25 {layer=8}
-T {12 uA in weak inversion, saturated above 90 mV} 720 -960 0 0 0.25 0.25 {layer=8}
-T {12 uA in weak inversion, saturated above 90 mV} 1620 -960 0 0 0.25 0.25 {layer=8}
+T {11.2 uA in weak inversion, saturated above 90 mV} 720 -960 0 0 0.25 0.25 {layer=8}
+T {14.4 uA in weak inversion, saturated above 90 mV} 1620 -960 0 0 0.25 0.25 {layer=8}
 T {weak inversion, hand-over about 100 mV wide} 720 -720 0 0 0.25 0.25 {layer=8}
 T {weak inversion, hand-over about 100 mV wide} 1620 -720 0 0 0.25 0.25 {layer=8}
 T {1:3 by fingers, long L for the ratio} 720 -480 0 0 0.25 0.25 {layer=8}
@@ -82,8 +82,8 @@ C {devices/opin.sym} 80 -1210 0 0 {name=p10 lab=dp2}
 C {devices/iopin.sym} 80 -1180 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 80 -1150 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -1380 0 0 {name=MN1
-W=16.6
-L=2.83
+W=13.4
+L=2.23
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -96,8 +96,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -1180 0 0 {name=MN2
-W=16.6
-L=2.83
+W=13.4
+L=2.23
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -110,8 +110,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1380 0 0 {name=MP1
-W=47.28
-L=2
+W=40.52
+L=1.49
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -124,8 +124,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1180 0 0 {name=MP2
-W=47.28
-L=2
+W=40.52
+L=1.49
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -138,8 +138,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -940 0 0 {name=MTAILN
-W=36
-L=0.5
+W=36.88
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -152,8 +152,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -940 0 0 {name=MTAILP
-W=60
-L=0.5
+W=78.69
+L=0.55
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

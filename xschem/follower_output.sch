@@ -7,10 +7,10 @@ E {}
 T {Follower class-AB output stage} 60 -700 0 0 0.5 0.5 {}
 T {wide for idle current and gm at the top end} 620 -420 0 0 0.25 0.25 {layer=8}
 T {short, at the edge of saturation with 0.1 V across it at 105 C} 620 -220 0 0 0.25 0.25 {layer=8}
-T {1.04 pF Miller, gain margin at ss_cold} 1080 -520 0 0 0.25 0.25 {layer=8}
-T {4.5 kOhm, above 1/gm of O1, phase margin at ss_cold} 1080 -400 0 0 0.25 0.25 {layer=8}
-T {1.04 pF Miller, matches C1} 1080 -220 0 0 0.25 0.25 {layer=8}
-T {4.5 kOhm, above 1/gm of O2, matches R1} 1080 -100 0 0 0.25 0.25 {layer=8}
+T {1.08 pF Miller, gain margin at ss_cold} 1080 -520 0 0 0.25 0.25 {layer=8}
+T {3.6 kOhm, above 1/gm of O1, phase margin at ss_cold} 1080 -400 0 0 0.25 0.25 {layer=8}
+T {1.08 pF Miller, matches C1} 1080 -220 0 0 0.25 0.25 {layer=8}
+T {3.6 kOhm, above 1/gm of O2, matches R1} 1080 -100 0 0 0.25 0.25 {layer=8}
 N 420 -430 420 -460 {lab=vdd}
 N 420 -400 560 -400 {lab=vdd}
 N 380 -400 340 -400 {lab=gp}
@@ -36,8 +36,8 @@ C {devices/opin.sym} 80 -560 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} 80 -530 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 80 -500 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MO1
-W=208.44
-L=0.5
+W=231.66
+L=0.56
 nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -50,8 +50,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MO2
-W=46.24
-L=0.26
+W=40.12
+L=0.25
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -63,15 +63,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=22.76 L=22.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -500 0 0 {name=C1 model=cap_mim_m3_1 W=23.21 L=23.21 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -380 0 0 {name=R1
-L=18.77
+L=14.93
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C2 model=cap_mim_m3_1 W=22.76 L=22.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C2 model=cap_mim_m3_1 W=23.21 L=23.21 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -80 0 0 {name=R2
-L=18.77
+L=14.93
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

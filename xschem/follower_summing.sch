@@ -11,7 +11,7 @@ T {Floating current source} 440 -1240 0 0 0.4 0.4 {}
 T {Class-AB control} 1340 -1240 0 0 0.4 0.4 {}
 T {N cascodes} 440 -800 0 0 0.4 0.4 {}
 T {Summing mirror} 440 -560 0 0 0.4 0.4 {}
-T {44 uA at L = 2 um, sets the summing sources' offset share} 720 -1620 0 0 0.25 0.25 {layer=8}
+T {52 uA at L = 2 um, sets the summing sources' offset share} 720 -1620 0 0 0.25 0.25 {layer=8}
 T {matches MSRC1} 1620 -1620 0 0 0.25 0.25 {layer=8}
 T {P cascode, about 0.1 V Vds,sat} 720 -1380 0 0 0.25 0.25 {layer=8}
 T {matches MCP1} 1620 -1380 0 0 0.25 0.25 {layer=8}
@@ -85,7 +85,7 @@ C {devices/opin.sym} 80 -1400 0 0 {name=p11 lab=gn}
 C {devices/iopin.sym} 80 -1370 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} 80 -1340 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=MSRC1
-W=194
+W=246.72
 L=2
 nf=20
 mult=1
@@ -99,7 +99,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1600 0 0 {name=MSRC2
-W=194
+W=246.72
 L=2
 nf=20
 mult=1
@@ -113,7 +113,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1360 0 0 {name=MCP1
-W=43.04
+W=52.35
 L=0.5
 nf=4
 mult=1
@@ -127,7 +127,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1360 0 0 {name=MCP2
-W=43.04
+W=52.35
 L=0.5
 nf=4
 mult=1
@@ -141,7 +141,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -1120 0 0 {name=MFLP1
-W=29.58
+W=37.26
 L=0.36
 nf=6
 mult=1
@@ -155,7 +155,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -920 0 0 {name=MFLN1
-W=10.76
+W=9.25
 L=0.5
 nf=4
 mult=1
@@ -169,7 +169,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1120 0 0 {name=MABP
-W=29.58
+W=37.26
 L=0.36
 nf=6
 mult=1
@@ -183,7 +183,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -920 0 0 {name=MABN
-W=10.76
+W=9.25
 L=0.5
 nf=4
 mult=1
@@ -197,7 +197,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -680 0 0 {name=MCN1
-W=20
+W=15.92
 L=0.5
 nf=4
 mult=1
@@ -211,7 +211,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -680 0 0 {name=MCN2
-W=20
+W=15.92
 L=0.5
 nf=4
 mult=1
@@ -225,7 +225,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -440 0 0 {name=MM1
-W=144
+W=148.34
 L=1.5
 nf=10
 mult=1
@@ -239,7 +239,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -440 0 0 {name=MM2
-W=144
+W=148.34
 L=1.5
 nf=10
 mult=1
