@@ -127,3 +127,32 @@ def test_record_lines_give_every_point_in_grid_order():
     assert len(lines) == 30
     assert lines[0].split()[:6] == ["extracted", "tt_m40_1v62", "tt", "1.62", "-40", "high"]
     assert "spread=1.443 gbw=12.14 plateau=1.392" in lines[0]
+
+
+@pytest.mark.parametrize("argv, expected", [([], ["schematic", "extracted"]), (["extracted"], ["extracted"])])
+def test_command_runs_the_netlists_asked_for(tmp_path, monkeypatch, argv, expected):
+    monkeypatch.chdir(tmp_path)
+    runs = []
+
+    def run_grid(netlist, jobs, signoff):
+        runs.append(netlist)
+        return {name: dict(FIGURES) for name in pvt.grid_names()}, []
+    monkeypatch.setattr(pvt, "run_grid", run_grid)
+    monkeypatch.setattr(pvt, "RECORD", tmp_path / "pvt.txt")
+    assert pvt.main(argv) == 0
+    assert runs == expected
+    lines = (tmp_path / "pvt.txt").read_text().splitlines()
+    assert len([line for line in lines if not line.startswith("#")]) == 30 * len(expected)
+
+
+def test_command_refuses_an_unknown_netlist():
+    with pytest.raises(SystemExit):
+        pvt.main(["layout"])
+
+
+def test_command_fails_on_a_missing_point(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pvt, "run_grid", lambda netlist, jobs, signoff: ({}, ["fs_m40_1v62"]))
+    monkeypatch.setattr(pvt, "RECORD", tmp_path / "pvt.txt")
+    assert pvt.main(["schematic"]) == 1
+    assert not (tmp_path / "pvt.txt").exists()

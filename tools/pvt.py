@@ -160,11 +160,15 @@ def revision():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools.pvt", description="Run the loop bench over the PVT grid.")
-    parser.add_argument("netlists", nargs="*", default=["schematic", "extracted"],
-                        choices=["schematic", "extracted"], help="netlists to run (default both)")
+    parser.add_argument("netlists", nargs="*", metavar="NETLIST",
+                        help="schematic or extracted, or both (default both)")
     parser.add_argument("-j", "--jobs", type=int, default=6, help="simulations side by side (default 6)")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
     arguments = parser.parse_args(argv)
+    netlists = arguments.netlists or ["schematic", "extracted"]
+    unknown = set(netlists) - {"schematic", "extracted"}
+    if unknown:
+        parser.error(f"unknown netlists {sorted(unknown)}, schematic or extracted is needed")
 
     WORK.mkdir(parents=True, exist_ok=True)
     header = [
@@ -176,7 +180,7 @@ def main(argv=None):
         "#   at 1 kHz at mid-rail, dB), min_at and max_at (input levels of the smallest and largest GBW, mV)",
     ]
     body, summary, failed = [], [], []
-    for netlist in arguments.netlists:
+    for netlist in netlists:
         try:
             figures, missing = run_grid(netlist, arguments.jobs, arguments.signoff)
         except (PvtError, OSError) as error:
