@@ -8,7 +8,9 @@ plan added case S1. Cases L1 to L7 come from a review of the first working
 circuit, V1 to V5 from a review of the revised headroom plan, W1 to W5
 from a review of the range-end plan after the core was drawn, and X1 to
 X4, X8 and X10 to X12 from the review of the range ends after the sizing
-sweeps. Where a row says "open", the case is listed in
+sweeps. Cases Z1 to Z4 come from running the searched core between the five
+corners, under mismatch at fs_hot, and from reading its noise bench and its
+design failures document. Where a row says "open", the case is listed in
 ``signoff/pending``. ``make sizing`` keeps every sweep point named below in
 ``runs/sizing.txt``.
 
@@ -424,3 +426,47 @@ sweeps. Where a row says "open", the case is listed in
        the leg is not in the leaves. Raising the summing current instead
        (sweep c2) shows the same trade: the class-AB current at the top
        rises from 21 to 33 uA and the spread at fs_hot from 1.45 to 1.83.
+   * - Z1
+     - The searched core missed the spread at -40 C on the fast-pfet corners
+       (1.442 at fs with 1.62 V, 1.343 at ff with 1.98 V, extracted),
+       because its pairs had been balanced at 105 C.
+     - high
+     - The cause was found with the op_table and loop benches: the pairs'
+       gm ratio moves only from 1.33 to 1.42 between 105 C and -40 C, while
+       the N plateau at fs_hot loses about a fifth of its GBW to the P
+       summing stack in triode, which it gets back at -40 C (design failures
+       document). The sizing of search lin3 (point L3) balances the pairs
+       against both.
+     - Row ``gbw_spread_cold`` (fs_hot and ff_hot at -40 C, at most 1.3),
+       met: 1.258 and 1.231 on the extracted core. ``make pvt`` runs the loop
+       at 30 points of process, supply and temperature on the schematic and
+       the extracted core (``runs/pvt.txt``).
+   * - Z2
+     - Ten mismatch samples at fs_hot gave a spread of 1.285 to 1.405 and a
+       GBW of 7.91 to 8.48 MHz (extracted), so most samples failed.
+     - high
+     - Bias chains of the tail currents at a larger area, and a sizing
+       searched with the worst sample as a target (searches lin to lin4).
+     - Rows ``gbw_spread_mismatch`` and ``gbw_mismatch`` (every one of 10
+       samples at fs_hot). The GBW is met (8.03 MHz at worst). The spread is
+       open at 1.324 (3 of 10 samples above 1.3) after the attempts recorded
+       in the design failures document.
+   * - Z3
+     - The source noise row held the source's share to 40.7 uV within 2%,
+       which assumes a closed loop flat to 10 MHz, so it failed at 38.8 uV.
+     - medium
+     - The ``noise`` bench prints the measured share against the source's
+       4kTR integrated through the closed loop that the same run measures
+       (``source_error_pct``).
+     - Row ``noise_source`` (at most 2%), met: 0.011% at tt on the
+       extracted core. ``tests/test_noise.py`` checks the figure against a
+       single-pole stand-in and against a resistor made warmer or cooler than
+       the bench.
+   * - Z4
+     - The design failures document had grown to 882 lines of sweep
+       narrative.
+     - low
+     - One short note a failure, with its cause and its fix, and the sweep
+       records left in ``runs/``.
+     - No run covers it. ``doc/failures.rst`` now holds one short note a
+       failure, about 330 lines in all.
