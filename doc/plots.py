@@ -276,11 +276,19 @@ def plot_pvt(record, target):
     for (netlist, process, vdd), values in sorted(points.items()):
         temperatures, spreads = zip(*sorted(values))
         axis.plot(temperatures, spreads, PVT_NETLISTS[netlist], marker=PVT_SUPPLIES[vdd], color=colours[process],
-                  label=f"{process} {vdd:.2f} V {netlist}", linewidth=0.9, markersize=4)
-    axis.axhline(SPREAD_MAX, label=f"limit {SPREAD_MAX}", **LIMIT)
+                  linewidth=0.9, markersize=4)
+    limit = axis.axhline(SPREAD_MAX, **LIMIT)
+
+    # Name the colours, line styles and markers once each
+    handles = [plt.Line2D([], [], color=colours[process], label=process) for process in PROCESSES]
+    handles += [plt.Line2D([], [], color="grey", linestyle=style, label=netlist)
+                for netlist, style in PVT_NETLISTS.items()]
+    handles += [plt.Line2D([], [], color="grey", marker=marker, linestyle="", label=f"{vdd:.2f} V")
+                for vdd, marker in PVT_SUPPLIES.items()]
+    handles.append(plt.Line2D([], [], label=f"limit {SPREAD_MAX}", **LIMIT))
+    axis.legend(handles=handles, fontsize=6, ncol=5, loc="lower center", bbox_to_anchor=(0.5, 1.0))
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("GBW spread over the input range")
-    axis.legend(fontsize=5, ncol=3, loc="upper right")
     axis.grid(True, **GRID)
     save(figure, record, target)
 
