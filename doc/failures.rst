@@ -322,3 +322,17 @@ model bench at ss_cold were added to every point. The overlap turned out to
 hang on the N tail's width against its replica (105 mV at 6% more width, point lin3.r1k5), and
 search lin3 restored it in one round (point L3). Search lin4 then weighed the
 spread at the five corners four times.
+
+The design is point L3, kept after every row, the whole grid and ten
+mismatch samples were run on its schematic (``make sizing`` with
+``--every-row --grid --mismatch-samples 10 --offset-samples 30``). On its
+extracted core the spread is at most 1.287 over the five corners and over the
+30 points of ``make pvt``, and 1.258 and 1.231 at -40 C on the fast-pfet
+corners, and the GBW of every mismatch sample at fs_hot is at least 8.03 MHz.
+Three of the ten samples still exceed a spread of 1.3 (1.324 at worst), which
+stands open. The price is the ss_cold crossing with res and cap low, whose
+phase margin falls from 52.7 to 49.0 deg on the extracted core. Longer nulling
+resistors or larger Miller capacitors (sweep cross) buy 2 to 5.5 deg there on
+the schematic, but raise the spread at ff_hot to 1.29 to 1.30 and the worst
+mismatch sample to 1.33 to 1.36, or take the GBW at fs_hot to 8.1 MHz, so the
+crossing stays listed.
