@@ -332,7 +332,7 @@ corners, and the GBW of every mismatch sample at fs_hot is at least 8.03 MHz.
 Three of the ten samples still exceed a spread of 1.3 (1.324 at worst), which
 stands open. The price is the ss_cold crossing with res and cap low, whose
 phase margin falls from 52.7 to 49.0 deg on the extracted core. Longer nulling
-resistors or larger Miller capacitors (sweep cross) buy 2 to 5.5 deg there on
+resistors or larger Miller capacitors (sweep cross) buy 2.1 to 5.6 deg there on
 the schematic, but raise the spread at ff_hot to 1.29 to 1.30 and the worst
 mismatch sample to 1.33 to 1.36, or take the GBW at fs_hot to 8.1 MHz, so the
 crossing stays listed.
