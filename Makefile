@@ -108,15 +108,17 @@ signoff: all
 plots:
 	MPLBACKEND=Agg $(PYTHON) -m doc.plots
 
-# Loop figures on the 20 mV grid against a 5 mV grid, kept in runs/
+# Loop figures on the 20 mV grid against a 5 mV grid, kept in runs/. The
+# project's row at -40 C repeats the loop at ss_cold and ff_hot, and only
+# the corners' own runs are kept.
 loop-fine: all
 	@mkdir -p runs
 	@echo "# make loop-fine: loop bench at 20 mV and 5 mV steps" > runs/loop_fine.txt
 	@for corner in ss_cold ff_hot; do \
 	  for step in 20 5; do \
 	    echo "loop-fine: $$corner at $$step mV"; \
-	    $(SIGNOFF) sim signoff/follower.toml loop --corner $$corner --at loop_step_mv=$$step < /dev/null \
-	      | grep '^loop ' >> runs/loop_fine.txt || exit 1; \
+	    $(SIGNOFF) sim signoff/follower.toml loop --corner $$corner --samples 0 --at loop_step_mv=$$step < /dev/null \
+	      | grep -E '^loop [a-z_]+ loop_step_mv=[0-9.]+:' >> runs/loop_fine.txt || exit 1; \
 	  done; \
 	done
 	@cat runs/loop_fine.txt

@@ -224,8 +224,8 @@ def children(search, parent, step, generator):
 
 # Run
 
-def run_search(search, points, jobs, parallel, signoff):
-    generator = random.Random(search.seed)
+def evaluator(search, points, jobs, signoff):
+    """A function that runs one set of knob factors as a sizing point, records it and returns its cost."""
     base = base_sizes(search, points)
     digest = sizing.leaves_digest()
     start = points[search.base].sizes
@@ -240,6 +240,13 @@ def run_search(search, points, jobs, parallel, signoff):
         value = cost(search, point.figures, point.failures)
         print(f"search: {sizing.summary(point)}, cost {value:.4f}", flush=True)
         return value, point
+
+    return evaluate
+
+
+def run_search(search, points, jobs, parallel, signoff):
+    generator = random.Random(search.seed)
+    evaluate = evaluator(search, points, jobs, signoff)
 
     best_factors = [1.0] * len(search.knobs)
     best_cost, best = evaluate(f"{search.name}.r0", best_factors)
@@ -305,20 +312,7 @@ def linear_step(miss, gradient, lower, upper, radius, temperature=0.005, iterati
 
 def run_linear(search, points, jobs, parallel, signoff):
     """Steps from a linear model of every target's miss against the log of each knob's factor."""
-    base = base_sizes(search, points)
-    digest = sizing.leaves_digest()
-    start = points[search.base].sizes
-
-    def evaluate(name, factors):
-        sizes = point_sizes(start, base, sizes_of(search, base, factors))
-        point = sizing.Point(name, sizes, loop_corners=loop_corners(search),
-                             mismatch_samples=mismatch_samples(search))
-        point = sizing.run_point(point, jobs, signoff)
-        with sizing.RECORD.open("a") as file:
-            file.write(sizing.record_line(point, digest) + "\n")
-        value = cost(search, point.figures, point.failures)
-        print(f"search: {sizing.summary(point)}, cost {value:.4f}", flush=True)
-        return value, point
+    evaluate = evaluator(search, points, jobs, signoff)
 
     factors = np.ones(len(search.knobs))
     best_cost, best = evaluate(f"{search.name}.r0", list(factors))
