@@ -35,7 +35,9 @@ model-report: all
 
 # Sizing points of tools/sizing.toml, a record line each in runs/sizing.txt.
 # POINTS names points or sweeps, and every point of the table runs without it.
-# SIZING_FLAGS=--every-row adds the benches of every row.
+# SIZING_FLAGS=--every-row adds the benches of every row, --grid the loop at
+# every point of the PVT grid, --mismatch-samples N the loop's mismatch
+# samples at fs_hot and --offset-samples N the offset bench's at tt.
 SIZING_JOBS ?= 6
 SIZING_POINTS ?= 1
 SIZING_FLAGS ?=

@@ -56,18 +56,22 @@ Each figure names its source:
 - Extracted figures come from ``signoff run signoff/follower.toml``, which
   runs every row on the netlist that Magic extracts from the drawn
   ``follower_amp`` core (see Layout below).
-- Schematic figures are the worst corner of ``signoff sim
-  signoff/follower.toml ... --schematic`` on the leaf netlists without wire
-  loads, run on this revision.
+- Schematic figures are the worst corner of point L3 of ``make sizing``
+  on the leaf netlists without wire loads, run with
+  ``SIZING_FLAGS="--every-row --grid --mismatch-samples 10
+  --offset-samples 30"`` (the last line of ``runs/sizing.txt`` that starts
+  with ``L3``).
 - Model figures come from the error-budget model of the ``model`` bench,
   run on block results of the extracted core at the same corner (see
   Error-budget model below).
 
-The extracted and model figures below are from one run, ``signoff run
-signoff/follower.toml`` of 2026-12-25 on this revision (SIGNOFF OPEN: the
-source resistor's noise row is open, and every locked row is met). Offset
-is the sigma of 30 mismatch samples at tt, and noise and quiescent current
-are at tt only.
+The extracted and model figures below are from one run of ``signoff run
+signoff/follower.toml`` on this revision. Every locked row is met, except
+the stretch row of the 10 kHz supply rejection at fs_hot. The run ends in
+SIGNOFF OPEN, because the project's row ``gbw_spread_mismatch`` fails and is
+listed in ``signoff/pending``.
+Offset is the sigma of 30 mismatch samples at tt, and noise and quiescent
+current are at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -83,112 +87,121 @@ are at tt only.
      - Schematic, worst
    * - smallest GBW over the range (MHz)
      - at least 8
-     - 12.05
-     - 11.90
-     - 11.23
-     - 9.76
-     - 8.43
+     - 12.20
+     - 11.86
+     - 11.11
+     - 9.23
+     - 8.32
      - extracted
-     - 8.86 (fs_hot)
+     - 8.79 (fs_hot)
    * - GBW spread over the range
      - at most 1.3
-     - 1.263
-     - 1.276
-     - 1.288
-     - 1.212
-     - 1.293
+     - 1.186
+     - 1.143
+     - 1.287
+     - 1.229
+     - 1.280
      - extracted
-     - 1.278 (ss_cold)
+     - 1.286 (ff_hot)
    * - smallest phase margin (deg)
      - at least 55
-     - 73.4
-     - 68.1
-     - 70.9
-     - 77.5
-     - 82.6
+     - 71.3
+     - 63.1
+     - 69.6
+     - 73.0
+     - 80.7
      - extracted
-     - 71.1 (ss_cold)
+     - 66.2 (ss_cold)
    * - smallest gain margin (dB)
      - at least 10
-     - 12.16
-     - 11.40
-     - 12.89
-     - 12.83
-     - 12.98
+     - 14.23
+     - 13.61
+     - 14.50
+     - 15.08
+     - 15.47
      - extracted
-     - 12.45 (ss_cold)
+     - 15.08 (ff_hot)
    * - supply rejection at 500 kHz (dB)
      - at least 20
-     - 33.6
-     - 33.3
-     - 34.0
-     - 31.7
-     - 31.8
+     - 33.9
+     - 34.1
+     - 34.2
+     - 32.0
+     - 32.1
      - extracted
-     - 32.3 (sf_hot)
+     - 32.5 (sf_hot)
    * - supply rejection at 10 kHz (dB)
      - at least 50 (stretch)
-     - 67.1
-     - 66.5
-     - 54.5
-     - 65.0
-     - 52.1
+     - 67.0
+     - 67.0
+     - 53.2
+     - 64.2
+     - 49.9
      - extracted
-     - 50.9 (fs_hot)
+     - 48.9 (fs_hot)
    * - 0.3 V to 1.3 V step, settled to 1 mV (ns)
      - at most 500
-     - 120
-     - 113
-     - 104
-     - 139
-     - 169
+     - 109
+     - 128
+     - 108
+     - 137
+     - 166
      - extracted
-     - 162 (fs_hot)
+     - 158 (fs_hot)
    * - model's settling time against the transistors' (%)
      - at most 15
-     - 0.4
-     - 4.8
-     - 0.7
-     - 1.8
-     - 2.9
+     - 4.9
+     - 4.6
+     - 0.5
+     - 1.5
+     - 4.3
      - model and extracted
-     - 5.4 (ss_cold)
+     - 3.9 (fs_hot)
    * - largest error while following a ramp (mV)
      - at most 5
-     - 0.61
-     - 0.53
-     - 1.31
-     - 0.80
-     - 3.43
+     - 0.67
+     - 0.54
+     - 1.61
+     - 0.99
+     - 2.43
      - extracted
-     - 3.20 (fs_hot)
+     - 2.20 (fs_hot)
    * - input level of that largest error (V)
      - 
-     - 0.97
-     - 0.41
-     - 1.40
-     - 0.28
+     - 0.38
+     - 0.10
+     - 1.44
+     - 0.30
      - 0.10
      - extracted
      - 
    * - start-up after a 1 us supply ramp (us)
      - at most 5
-     - 0.002
      - 0
-     - 0.005
-     - 0.007
-     - 0.017
+     - 0
+     - 0
+     - 0.004
+     - 0.010
      - extracted
-     - 0.014 (fs_hot)
+     - 0.009 (fs_hot)
    * - smallest loop gain at 1 kHz (dB)
      - at least 50 (stretch, own)
-     - 71.6
-     - 78.6
-     - 41.2
-     - 64.7
-     - 34.8
+     - 68.8
+     - 77.8
+     - 42.0
+     - 61.7
+     - 35.4
      - extracted
-     - 34.6 (fs_hot)
+     - 35.3 (fs_hot)
+   * - loop gain at 1 kHz at mid-rail (dB)
+     - 
+     - 78.5
+     - 81.3
+     - 58.0
+     - 74.3
+     - 49.0
+     - extracted
+     - 48.6 (fs_hot)
 
 .. list-table::
    :header-rows: 1
@@ -199,57 +212,73 @@ are at tt only.
      - Schematic
    * - offset sigma at 0.2 V, mid-rail and VDD-0.2 V (mV)
      - at most 4
-     - 2.43, 1.89, 1.59
-     - 2.57, 2.07, 1.56
+     - 3.17, 2.84, 2.81
+     - 2.93, 2.35, 1.87
    * - supply current at mid-rail, reference included (uA)
      - at most 500
-     - 247
-     - 247
+     - 250
+     - 250
    * - largest error while following a ramp, typical row (mV)
      - at most 5
-     - 0.61
-     - 0.59
+     - 0.67
+     - 0.65
    * - output noise, 1 kHz to 10 MHz (uV rms)
      - at most 200 (stretch)
-     - 161
-     - 161
+     - 160
+     - 160
    * - noise of the 10 kOhm source resistor at the output (uV rms)
-     - 39.9 to 41.5 (own)
-     - 38.8
-     - 38.8
+     - 
+     - 38.98
+     - 38.98
    * - 4kTR of the source through the closed loop of the same run (uV rms)
      - 
-     - 38.8
-     - 38.8
+     - 38.99
+     - 38.98
+   * - difference of the two rows above (%)
+     - at most 2 (own)
+     - 0.011
+     - 0.011
    * - GBW spread over the range, typical row (the P switch fault's row)
      - at most 1.3 (own)
-     - 1.263
-     - 1.257
+     - 1.186
+     - 1.184
 
 The spread at ss_cold and sf_hot is also held by a row of the project's own
 (``gbw_spread_slow_pfet``, at most 1.3), which gated CI there while the
 locked row was still open at the fast-pfet hot corners.
 
 Over 200 fixed-seed mismatch samples at tt (``make offset-mc``) the
-extracted core's offset sigma is 2.64, 2.23 and 1.72 mV, and the worst
-sample is 7.7 mV.
+extracted core's offset sigma is 3.03, 2.50 and 2.27 mV, and the worst
+sample is 8.5 mV, at 0.2 V.
 
 The output noise is from ``.noise`` with the 10 kOhm source resistor made
-noiseless. With it noisy the output noise rises by 38.8 uV rms in
-quadrature, against 40.7 uV of 4kTR over that band. The difference is the
-follower's closed loop, which is 0.4 dB down at 5 MHz and 1.4 dB down at
-10 MHz at tt. The bench integrates the resistor's 4kTR through the closed
-loop that the same run measures, and gets 38.8 uV as well, so the row of
-the project's own that holds the share to 39.9 to 41.5 uV is open.
+noiseless. With it noisy the output noise rises by 38.98 uV rms in
+quadrature, against 40.7 uV of 4kTR over that band, because the follower's
+closed loop is not flat up to 10 MHz. The bench therefore also integrates
+the resistor's 4kTR through the closed loop that the same run measures,
+and the project's row ``noise_source`` holds the measured share within 2%
+of that figure.
 
 The start-up row counts from the end of the 1 us ramp, so it reads at most
-17 ns. The bench also prints the time from the start of the ramp: 1.00 us
-at tt and 0.86 us at ss_cold.
+10 ns. The bench also prints the time from the start of the ramp, which
+is 0.84 us at tt and 0.91 us at ss_cold, so at both the output has settled
+before the ramp ends.
 
-The largest ramp error falls at the 0.1 V end at fs_hot, near mid-rail at
-tt, at the P-side hand-over (0.41 V and 0.28 V) at ss_cold and sf_hot and
-near the top at ff_hot. The GBW spread is met at every corner, with 0.007
-to spare at fs_hot. The GBW at fs_hot is met with 5% to spare.
+The largest ramp error falls at the 0.1 V end at fs_hot and ss_cold, at
+0.38 V at tt, at 0.30 V at sf_hot and near the top at ff_hot. The GBW
+spread is met at every corner, with 0.013 to spare at ff_hot. The GBW at
+fs_hot is met with 4% to spare. The 10 kHz supply rejection, a stretch
+row, is missed at fs_hot (49.9 dB), where the loop gain at 10 kHz is what
+the P summing stack in triode leaves, and is listed in ``signoff/pending``
+with the smallest loop gain at 1 kHz.
+
+The loop gain at 1 kHz at mid-rail is 49.0 dB at fs_hot, the least of the
+five corners. The chopped version needs about 61 dB there, and 10 mV more
+room for its fold switches. Three attempts at the P summing stack's room
+(design failures document, "Room of the P summing stack at fs_hot") did
+not reach it with the other rows held. The one that came closest, a
+longer O1, gave 64.9 dB on the schematic but raised the spread at ff_hot
+to 1.42.
 
 Range ends
 ----------
@@ -260,8 +289,10 @@ spread is the peak over the smallest GBW, and where that lies at a range
 end it is the peak over the plateau next to that end times that end's own
 loss. Each end's loss is also given against mid-rail, and the spread over
 0.2 V to VDD-0.2 V shows what the spread would be without the last 100 mV
-at each rail. The table gives these factors on the extracted core, with
-the schematic's in parentheses.
+at each rail. The plateau ratio (``plateau_ratio``) is the GBW at
+VDD-0.2 V over the GBW at 0.2 V, the balance of the two pairs. The table
+gives these factors on the extracted core, with the schematic's in
+parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -274,55 +305,68 @@ the schematic's in parentheses.
      - Low-end loss against mid-rail
      - Top loss against mid-rail
      - Spread, 0.2 V to VDD-0.2 V
+     - Plateau ratio
    * - tt
-     - 1.184 (1.181)
-     - 1.041 (1.040)
-     - 1.033 (1.032)
-     - 1.123 (1.119)
-     - 0.979 (0.981)
-     - 0.921 (0.922)
-     - 1.263 (1.257)
+     - 1.106 (1.106)
+     - 1.039 (1.038)
+     - 1.063 (1.062)
+     - 1.103 (1.099)
+     - 0.970 (0.971)
+     - 0.989 (0.987)
+     - 1.186 (1.184)
+     - 1.041 (1.041)
    * - ss_cold
-     - 1.209 (1.208)
+     - 1.017 (1.019)
      - 1.012 (1.012)
-     - 1.014 (1.012)
-     - 1.072 (1.070)
-     - 1.074 (1.071)
-     - 0.953 (0.948)
-     - 1.276 (1.278)
+     - 1.030 (1.027)
+     - 1.057 (1.056)
+     - 0.941 (0.940)
+     - 0.995 (0.989)
+     - 1.143 (1.147)
+     - 0.987 (0.992)
    * - ff_hot
-     - 1.086 (1.085)
-     - 1.172 (1.167)
-     - 1.053 (1.052)
-     - 1.223 (1.216)
-     - 1.064 (1.067)
-     - 1.077 (1.077)
-     - 1.201 (1.192)
+     - 1.129 (1.132)
+     - 1.140 (1.136)
+     - 1.054 (1.054)
+     - 1.219 (1.212)
+     - 1.104 (1.108)
+     - 1.102 (1.100)
+     - 1.170 (1.164)
+     - 1.071 (1.075)
    * - sf_hot
-     - 1.120 (1.116)
-     - 1.061 (1.060)
-     - 1.056 (1.056)
-     - 1.149 (1.144)
-     - 0.986 (0.991)
-     - 1.006 (1.012)
-     - 1.212 (1.201)
+     - 1.086 (1.081)
+     - 1.055 (1.054)
+     - 1.091 (1.091)
+     - 1.126 (1.122)
+     - 0.991 (0.991)
+     - 1.063 (1.065)
+     - 1.157 (1.151)
+     - 0.995 (0.990)
    * - fs_hot
-     - 1.061 (1.055)
-     - 1.219 (1.211)
-     - 1.044 (1.034)
-     - 1.239 (1.232)
-     - 1.068 (1.058)
-     - 1.068 (1.055)
-     - 1.212 (1.208)
+     - 1.035 (1.032)
+     - 1.156 (1.151)
+     - 1.033 (1.025)
+     - 1.238 (1.232)
+     - 1.033 (1.028)
+     - 1.104 (1.092)
+     - 1.163 (1.160)
+     - 1.002 (1.007)
 
-At ff_hot and fs_hot the range-end losses set the spread. At the low end
-O2 carries the idle current with 0.1 V across it, and at L = 0.26 um it is
-within 9 mV of saturation there (``doc/operating_points.rst``). At the top
-the N pair takes its four tails from the summing sources, and the
-class-AB control is left with about 25 uA. At tt and ss_cold the smallest
-GBW lies near mid-rail, between the two hand-overs, so the spread there is
-the same over 0.2 V to VDD-0.2 V. The design failures
-document gives the sweeps made on each factor.
+At ff_hot the low end sets the spread, and at sf_hot and fs_hot the top.
+At the low end O2 carries the idle current with 0.1 V across it, and at
+L = 0.25 um it is 2 mV in triode at ff_hot (Operating points of the
+signal path). At the top O1 is about 40 mV in triode at ff_hot and
+fs_hot, and the N pair takes its four tails from the summing sources,
+which leaves the class-AB control about 26 uA. At tt and ss_cold the
+smallest GBW lies near mid-rail (0.82 V and 0.74 V), between the two
+hand-overs, so the spread there is the same over 0.2 V to VDD-0.2 V. The
+design failures document gives the sweeps made on each factor.
+
+The plateau ratio stays between 0.987 and 1.071 at the five corners. At
+-40 C on the fast-pfet corners it rises to 1.147 (fs, 1.62 V) and 1.105
+(ff, 1.98 V), because the P summing stack leaves triode and the N plateau
+gets back the GBW that it loses at 105 C. The pairs are balanced between
+the two, and the spread there is 1.258 and 1.231 (see below).
 
 .. figure:: loop_vs_input.png
 
@@ -345,7 +389,137 @@ document gives the sweeps made on each factor.
    the source resistor noiseless.
 
 ``make plots`` (``doc/plots.py``) draws these plots and the model plot below
-from the runs of the last ``signoff run signoff/follower.toml``.
+from the runs of the last ``signoff run signoff/follower.toml``, and the
+spread plot below from ``runs/pvt.txt``.
+
+Spread between the corners and under mismatch
+---------------------------------------------
+
+``make pvt`` runs the loop bench at 30 points: the five processes, -40,
+27 and 105 C, and 1.62 V with res and cap high or 1.98 V with them low.
+It runs each point on the schematic and on the extracted core, and keeps
+the figures in ``runs/pvt.txt``. The worst spread over the grid is 1.287
+extracted and 1.286 on the schematic, both at ff with 1.98 V and 105 C
+(ff_hot). On the extracted core the spread is highest at 105 C for every
+process and supply, and the fast-pfet processes (ff and fs) have the
+highest spread at every temperature. The table gives the spread on the
+extracted core, with the schematic's in parentheses.
+
+.. figure:: spread_pvt.png
+
+   GBW spread over the input range against temperature at each process and
+   supply, on the schematic and the extracted core, from ``runs/pvt.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Supply, res and cap
+     - -40 C
+     - 27 C
+     - 105 C
+   * - tt
+     - 1.62 V, high
+     - 1.206 (1.204)
+     - 1.191 (1.189)
+     - 1.252 (1.247)
+   * - tt
+     - 1.98 V, low
+     - 1.198 (1.196)
+     - 1.180 (1.177)
+     - 1.265 (1.259)
+   * - ss
+     - 1.62 V, high
+     - 1.143 (1.147)
+     - 1.162 (1.165)
+     - 1.232 (1.228)
+   * - ss
+     - 1.98 V, low
+     - 1.171 (1.175)
+     - 1.166 (1.162)
+     - 1.247 (1.243)
+   * - ff
+     - 1.62 V, high
+     - 1.248 (1.237)
+     - 1.218 (1.209)
+     - 1.275 (1.267)
+   * - ff
+     - 1.98 V, low
+     - 1.231 (1.220)
+     - 1.229 (1.228)
+     - 1.287 (1.286)
+   * - sf
+     - 1.62 V, high
+     - 1.137 (1.141)
+     - 1.160 (1.153)
+     - 1.228 (1.224)
+   * - sf
+     - 1.98 V, low
+     - 1.171 (1.162)
+     - 1.161 (1.156)
+     - 1.241 (1.235)
+   * - fs
+     - 1.62 V, high
+     - 1.258 (1.264)
+     - 1.239 (1.244)
+     - 1.280 (1.263)
+   * - fs
+     - 1.98 V, low
+     - 1.241 (1.244)
+     - 1.263 (1.265)
+     - 1.286 (1.279)
+
+The project's row ``gbw_spread_cold`` holds the spread at -40 C at fs_hot
+and ff_hot, the points where the searched sizing before this one missed
+it. It is met at 1.258 and 1.231 extracted (1.264 and 1.220 on the
+schematic).
+
+The rows ``gbw_spread_mismatch`` and ``gbw_mismatch`` run the loop at
+fs_hot with 10 mismatch samples. The GBW of every sample is at least
+8 MHz, but the spread of 3 samples is above 1.3, so the spread row is
+open and listed in ``signoff/pending``. On the schematic the worst sample
+gives a spread of 1.332 and a GBW of 8.48 MHz, with a sigma of the spread
+of 0.036. The attempts on this row are in the design failures document
+("Spread under mismatch at fs_hot" and "Searches for the grid and the
+samples"). The table gives each sample on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at fs_hot
+     - GBW spread over the range
+     - Smallest GBW (MHz)
+   * - 1
+     - 1.267
+     - 8.32
+   * - 2
+     - 1.268
+     - 8.66
+   * - 3
+     - 1.318
+     - 8.10
+   * - 4
+     - 1.324
+     - 8.03
+   * - 5
+     - 1.244
+     - 8.32
+   * - 6
+     - 1.282
+     - 8.37
+   * - 7
+     - 1.271
+     - 8.29
+   * - 8
+     - 1.302
+     - 8.39
+   * - 9
+     - 1.284
+     - 8.28
+   * - 10
+     - 1.272
+     - 8.62
+
 
 Error-budget model
 ------------------
@@ -389,17 +563,17 @@ up to twice the crossing with four zeros and five poles, so the low-
 frequency doublet and the finite gain at fs_hot and ff_hot are kept. A
 fitted pole above that band with a zero within 5% of it is dropped with
 the zero, because the data do not hold such a pair, and lightly damped it
-rings long after the step (at ff_hot one at 36 MHz put the model 64% off
-the transistors). The
-slew currents and the Miller capacitance are integrated against the output
-level, because the step slews at one rate below the P pair's hand-over and
-at another above it. The tail charge raises only the rising limit, since it
-flows through the steered half of the pair.
+rings long after the step (on an earlier sizing one at 36 MHz put the
+model 64% off the transistors at ff_hot). The slew currents and the Miller
+capacitance are integrated against the output level, because the step
+slews at one rate below the P pair's hand-over and at another above it.
+The tail charge raises only the rising limit, since it flows through the
+steered half of the pair.
 
 The budget at every corner (``make model-report``, kept in
 ``runs/model_budget.txt``) gives the offset, the gain error at the loop
 levels, the supply rejection at 10 kHz and 500 kHz, the slew rates and slew
-time, the swing and the noise. From the run above:
+time, the swing and the noise. From the run of this revision:
 
 .. list-table::
    :header-rows: 1
@@ -411,70 +585,69 @@ time, the swing and the noise. From the run above:
      - sf_hot
      - fs_hot
    * - settling, model (ns)
-     - 119.2
-     - 107.7
-     - 105.2
-     - 141.7
-     - 163.8
+     - 113.9
+     - 122.0
+     - 108.0
+     - 138.7
+     - 159.0
    * - settling, transistors (ns)
-     - 119.6
-     - 113.1
-     - 104.5
-     - 139.2
-     - 168.8
+     - 108.6
+     - 127.8
+     - 108.5
+     - 136.7
+     - 166.1
    * - Miller integrator at 1.3 V (MHz)
-     - 15.1
-     - 15.3
-     - 12.3
-     - 11.3
+     - 14.6
+     - 13.9
+     - 12.4
+     - 10.7
      - 10.0
    * - slew rate up, mid-rail (V/us)
-     - 8.5
-     - 9.7
-     - 10.7
-     - 7.6
-     - 7.8
+     - 9.2
+     - 8.6
+     - 11.0
+     - 7.9
+     - 8.3
    * - slew time, 0.3 V to 1.3 V (ns)
-     - 104
-     - 99
-     - 94
-     - 104
-     - 125
+     - 101
+     - 103
+     - 90
+     - 105
+     - 118
    * - systematic offset, mid-rail (mV)
-     - -0.09
-     - -0.04
-     - -0.24
-     - -0.19
-     - 2.28
+     - -0.12
+     - -0.07
+     - -0.56
+     - -0.27
+     - 1.05
    * - gain error at 1.3 V (mV)
+     - 0.11
      - 0.10
-     - 0.09
-     - 2.15
-     - 0.15
-     - 4.97
-   * - output within 1 mV of the input, DC (V)
-     - 0.00 to 1.80
-     - 0.00 to 1.62
-     - 0.06 to 1.96
-     - 0.01 to 1.62
-     - 1.54 to 1.58
+     - 1.85
+     - 0.16
+     - 4.87
+   * - lowest and highest output within 1 mV of the input, DC (V)
+     - 0.01 and 1.80
+     - 0.00 and 1.62
+     - 0.05 and 1.94
+     - 0.01 and 1.62
+     - 0.20 and 1.57
    * - output noise, 1 kHz to 10 MHz (uV rms)
      - 161
-     - 119
-     - 186
-     - 179
-     - 190
+     - 130
+     - 183
+     - 180
+     - 187
 
 The model's noise integrates the same ``.noise`` density as the noise row,
 and agrees with the bench's figure at tt to 0.1 uV. The model lands within
-4.8% of the transistors at every corner, and a model with one slew rate and
-the mid-rail loop is 12% to 24% high (row "settling, one slew rate and
-mid-rail loop" of ``make model-report``). At fs_hot the loop gain at 1 kHz
-falls to 34.8 dB, with the P summing stack in triode, so the systematic
-offset there is 2.3 mV and the gain error at 1.3 V 5.0 mV. The output then stays
-within 1 mV of the input only near 1.55 V, while the ramp error row (at most
-5 mV) is met at 3.4 mV. The attempts that led to this model are
-in the design failures document.
+4.9% of the transistors at every corner, and a model with one slew rate and
+the mid-rail loop is 5% to 22% high (row "settling, one slew rate and
+mid-rail loop" of ``make model-report``). At fs_hot the smallest loop gain
+at 1 kHz falls to 35.4 dB at the 1.52 V end, with the P summing stack in
+triode, so the systematic offset there is 1.05 mV and the gain error at
+1.3 V 4.87 mV. The ramp error row (at most 5 mV) is met there at 2.43 mV.
+The attempts that led to this model are in the design failures document.
 
 .. figure:: model_step.png
 
@@ -490,7 +663,7 @@ when its pair's common source reaches the tail's saturation edge. Its gate
 voltage comes from a replica of the switch stacked on a replica tail that
 is held just inside triode. At ss_cold both pairs carry at least 90% of
 their tails over 95 mV of input, and the gain of the ring of switches and
-mirrors stays at most 0.011, so it cannot latch. The ``handover`` and
+mirrors stays at most 0.0099, so it cannot latch. The ``handover`` and
 ``tails`` benches check both at every corner.
 
 Biasing
@@ -498,24 +671,26 @@ Biasing
 
 The block needs only the 10 uA reference at ``ibias``. The bias cell copies
 it into the tail, switch, cascode, source and class-AB bias lines. The
-cascode gates sit 0.16 V (P side) and 0.15 V (N side) beyond a replica's
-gate voltage, set by poly resistors, to keep the summing sources and
-mirror just saturated.
+cascode gates sit beyond a replica's gate voltage by the drop across a
+poly resistor (RCP on the P side, RCN on the N side), to keep the summing
+sources and mirror just saturated.
 
 Layout
 ------
 
 ``layout/follower_amp.tcl`` draws the whole core in Magic from the kit's
-device generators and wires it itself. The input pairs are common-centroid
+device generators and wires it itself. It reads every device size from
+the leaf netlists (``layout/sizes.py``), so the drawn core follows the
+leaves. The input pairs are common-centroid
 with dummies, the nfet pair in a p-well inside deep n-well. Each 1:3 mirror
 has its small device between two halves of the large one, and the summing
 sources and the summing mirror are interdigitated. C1 and C2 sit side by
 side, away from the input and bias lines. Every gate contact is drawn above
-the diffusion, the short fingers of O2 and its replica (L = 0.26 um)
-included. The core is 111.6 x 115.0 um (12,837 um2). ``signoff run
-signoff/follower_core.toml`` checks its DRC, LVS and extraction, and its
-supply current (331 uA at ff_hot) and offset (0.24 mV at ff_hot) as a
-follower.
+the diffusion, the short fingers of O2 and its replica (L = 0.25 um)
+included. The core's bounding box is 14,209 um2. ``signoff run
+signoff/follower_core.toml`` finds it DRC clean with its LVS matched,
+extracts it, and checks its supply current (315 uA at ff_hot) and offset
+(0.56 mV at ff_hot) as a follower (SIGNOFF PASS on this revision).
 
 .. figure:: layout.png
 

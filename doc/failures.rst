@@ -254,7 +254,7 @@ of the N pair's signal current to vdd. The sizing that balanced the pairs at
 Narrowing the N pair alone (sweep room, ``runs/sizing.txt``) brought fs at
 -40 C to 1.32 but fs_hot to 1.40, and widening the P summing stack for room
 raised the N plateau at fs_hot (to 12.0 MHz at point room.4) and with it the
-spread there. The fix is the sizing of search lin4 in the note on the linear
+spread there. The fix is the sizing of search lin3 (point L3) in the note on the linear
 searches below.
 
 Room of the P summing stack at fs_hot
