@@ -48,6 +48,10 @@ source with 10 MOhm and 0.5 pF across it. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot
 (1.98 V, 105 C, low), and sf_hot and fs_hot (1.62 V, 105 C, high).
 
+The rows are met with the reference at 10 uA. At 9 uA the GBW at fs_hot
+falls below 8 MHz, and at 11 uA the spread at fs_hot and ff_hot exceeds
+1.3.
+
 Performance
 -----------
 
@@ -157,7 +161,8 @@ current are at tt only.
      - 4.3
      - model and extracted
      - 3.9 (fs_hot)
-   * - largest error while following a ramp (mV)
+   * - largest error while following a ramp (0.1 V to VDD-0.1 V
+       and back, 40 us each way) (mV)
      - at most 5
      - 0.67
      - 0.54
@@ -218,7 +223,8 @@ current are at tt only.
      - at most 500
      - 250
      - 250
-   * - largest error while following a ramp, typical row (mV)
+   * - largest error while following a ramp (0.1 V to VDD-0.1 V
+       and back, 40 us each way), typical row (mV)
      - at most 5
      - 0.67
      - 0.65
@@ -519,6 +525,10 @@ samples"). The table gives each sample on the extracted core.
    * - 10
      - 1.272
      - 8.62
+
+At ff_hot the spread under mismatch also exceeds 1.3 in many samples, more
+often than at fs_hot. No row runs mismatch at ff_hot, because the
+specification's spread row binds at the corners without mismatch.
 
 
 Error-budget model

@@ -50,8 +50,8 @@ the spread there.
 | offset sigma, 0.2 V / mid / VDD-0.2 V, 30 samples | at most 4 mV | 3.17 / 2.84 / 2.81 mV, tt | 2.93 / 2.35 / 1.87 mV, tt | met |
 | settling, 0.3 V to 1.3 V to 1 mV | at most 500 ns | 166 ns, fs_hot | 158 ns, fs_hot | met |
 | quiescent current | at most 500 uA | 250 uA, tt | 250 uA, tt | met |
-| following a ramp, typical | at most 5 mV | 0.67 mV, tt | 0.65 mV, tt | met |
-| following a ramp | at most 5 mV | 2.43 mV, fs_hot | 2.20 mV, fs_hot | met |
+| following a ramp (0.1 V to VDD-0.1 V and back, 40 us each way), typical | at most 5 mV | 0.67 mV, tt | 0.65 mV, tt | met |
+| following a ramp (0.1 V to VDD-0.1 V and back, 40 us each way) | at most 5 mV | 2.43 mV, fs_hot | 2.20 mV, fs_hot | met |
 | start-up after a 1 us supply ramp | at most 5 us | 0.010 us, fs_hot | 0.009 us, fs_hot | met |
 | supply rejection, 10 kHz (stretch) | at least 50 dB | 49.9 dB, fs_hot | 48.9 dB, fs_hot | missed |
 | output noise, 1 kHz to 10 MHz (stretch) | at most 200 uV | 160 uV, tt | 160 uV, tt | met |
@@ -89,7 +89,9 @@ its planted faults are caught.
 These items are open and listed in `signoff/pending`:
 
 - The spread under mismatch at fs_hot, where 3 of 10 samples exceed 1.3
-  (1.324 at worst extracted, 1.332 on the schematic).
+  (1.324 at worst extracted, 1.332 on the schematic). The datasheet's
+  section "Spread between the corners and under mismatch" also gives the
+  spread under mismatch at ff_hot.
 - The stretch rows of the loop gain at 1 kHz (35.4 dB at fs_hot) and of
   the 10 kHz supply rejection (49.9 dB at fs_hot), both set by the P
   summing stack in triode at the fast-pfet hot corners.
@@ -102,10 +104,12 @@ These items are open and listed in `signoff/pending`:
   `signoff/follower_chopped.limits.toml`. It needs about 61 dB of loop gain
   at mid-rail at fs_hot, where this core has 49.0 dB.
 
-The spread also holds between the corners. `make pvt` runs the loop bench
-at 30 points of process, supply and temperature, and the worst spread over
-them is 1.286 on the schematic and 1.287 extracted, both at ff with 1.98 V
-and 105 C (`runs/pvt.txt`).
+The spread is met at the 30 points of process, supply and temperature at
+which `make pvt` runs the loop bench. The worst spread over them is 1.286
+on the schematic and 1.287 extracted, both at ff with 1.98 V and 105 C
+(`runs/pvt.txt`). It is not met at every point between them. At 1.98 V
+and 105 C it exceeds 1.3 at ff with res and cap typical, and at fs with
+res and cap high.
 
 The start-up row counts from the end of the 1 us ramp, and the output is
 within 10 mV of the input at most 10 ns later (fs_hot). At tt it is there
